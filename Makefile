@@ -1,0 +1,27 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/tuprise.toml
+
+.PHONY: test unit signoff step model plots
+
+# The whole check: measurement library tests, then the sign-off run, the open items and the CPU log.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== CPU seconds for each simulated microsecond"; $(PYTHON) -m tuprise.cpu build/signoff/tuprise/spec || status=1; \
+	exit $$status
+
+# The headline 0.6 to 2.2 V step at the typical corner.
+step:
+	$(SIGNOFF) sim $(CONFIG) step --corner tt
+
+model:
+	$(PYTHON) design/loop.py
+
+plots:
+	$(PYTHON) design/loop.py --plots doc

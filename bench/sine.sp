@@ -1,0 +1,31 @@
+* Tuprise tracking: 1 MHz sine envelope from 0.8 to 2.2 V
+.include ../circuit/modulator.sp
+.include board.sp
+
+.param vdd=3.3
+.param envelope_low=0.8 envelope_high=2.2 measure_start=1.4u measure_stop=2.4u
+
+Vsupply SUPPLY 0 {vdd}
+Vcontrol SUPPLY SUPPLY_CONTROL 0
+Vpower SUPPLY SUPPLY_POWER 0
+Venv ENV_SOURCE 0 sin({(envelope_low+envelope_high)/2} {(envelope_high-envelope_low)/2} 1meg 0.4u 0 -90)
+Vclk CLK_SOURCE 0 pulse(0 {vdd} 2n 0.5n 0.5n 9.5n 20n)
+Ven EN_SOURCE 0 {vdd}
+Vbb_en BB_EN_SOURCE 0 0
+
+Xchip VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB modulator
+Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
++ SUPPLY_CONTROL SUPPLY_POWER ENV_SOURCE CLK_SOURCE EN_SOURCE BB_EN_SOURCE OUT board
+
+* Settled output, and the inductor current from the voltage across its series resistance.
+* Both switch requests are held low in the operating point, so that no switch fights the held switch node.
+.ic v(OUT)=0.8 v(Xboard.lx_pad)=0.808 v(LX)=0.808 v(Xchip.pon)=0 v(Xchip.non)=0 v(Xchip.vc)=0.25
+
+.tran 0.05n {measure_stop}
+.control
+save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn)
+run
+rusage time
+write sine.raw v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn)
+.endc
+.end

@@ -1,0 +1,76 @@
+* Bang-bang controller: trip point and hysteresis at envelopes of 0.8, 1.5 and 2.1 V
+.include ../circuit/bias.sp
+.include ../circuit/bangbang.sp
+.include board.sp
+
+* supply, stiff at the board side of the pins
+Vsupply supply 0 {vdd}
+Xvdda vdda supply package_pin
+Xvssa vssa 0 package_pin
+Xvddp1 vddp supply package_pin
+Xvddp2 vddp supply package_pin
+Xvssp1 vssp 0 package_pin
+Xvssp2 vssp 0 package_pin
+
+* reference current, enables and envelope through their pins
+Iref supply iref_pad 20u
+Rref supply iref_pad 10meg
+Cref iref_pad 0 2p
+Xiref iref iref_pad package_pin
+Ven en_source 0 {vdd}
+Ren en_source en_pad 50
+Xen en en_pad package_pin
+Vbb_en bb_en_source 0 {vdd}
+Rbb_en bb_en_source bb_en_pad 50
+Xbb_en bb_en bb_en_pad package_pin
+* each level held while the output falls 30 to 140 mV below it at 25 mV/us, then rises at twice that
+Venv env_source 0 pwl(0n 0.8 6700n 0.8 6900n 1.5 13600n 1.5 13800n 2.1 20500n 2.1)
+Renv env_source env_pad 50
+Xenv env env_pad package_pin
+
+* The output capacitor is stiff over these ramps, so a source stands in for it.
+Vout out 0 pwl(0n 0.77 100n 0.77 4500n 0.66 6700n 0.77 6900n 1.47 7000n 1.47 11400n 1.36
++ 13600n 1.47 13800n 2.07 13900n 2.07 18300n 1.96 20500n 2.07)
+Xfb fb out package_pin
+Xbb bb_pin out package_pin
+Vsense bb bb_pin 0
+
+Xbias iref ib_ota ib_cmp ib_bb ib_ofs vdda vssa bias
+Xbangbang env fb bb en bb_en ib_bb ib_ofs vdda vssa vddp vssp bangbang
+
+* the other bias loads, and pad capacitance
+Rota_bias ib_ota vdda 100k
+Rcomparator_bias ib_cmp vdda 100k
+Cpad_iref iref vssa 1p
+Cpad_env env vssa 1p
+Cpad_fb fb vssa 1p
+Cpad_en en vssa 1p
+Cpad_bb_en bb_en vssa 1p
+
+.tran 20n 20520n
+.control
+run
+let offset = (v(env) - v(fb)) * 1000
+meas tran on_at1 when i(vsense)=40m rise=1 > /dev/null
+meas tran off_at1 when i(vsense)=40m fall=1 > /dev/null
+meas tran on1 find offset at=on_at1 > /dev/null
+meas tran off1 find offset at=off_at1 > /dev/null
+meas tran on_at2 when i(vsense)=40m rise=2 > /dev/null
+meas tran off_at2 when i(vsense)=40m fall=2 > /dev/null
+meas tran on2 find offset at=on_at2 > /dev/null
+meas tran off2 find offset at=off_at2 > /dev/null
+meas tran on_at3 when i(vsense)=40m rise=3 > /dev/null
+meas tran off_at3 when i(vsense)=40m fall=3 > /dev/null
+meas tran on3 find offset at=on_at3 > /dev/null
+meas tran off3 find offset at=off_at3 > /dev/null
+echo "offset_mv = $&on1"
+echo "offset_mv = $&on2"
+echo "offset_mv = $&on3"
+let hysteresis1 = on1 - off1
+echo "hysteresis_mv = $&hysteresis1"
+let hysteresis2 = on2 - off2
+echo "hysteresis_mv = $&hysteresis2"
+let hysteresis3 = on3 - off3
+echo "hysteresis_mv = $&hysteresis3"
+.endc
+.end

@@ -1,0 +1,32 @@
+* Balanced type-III networks around the error amplifier
+
+.subckt compensation ENV FB INP INN VC EN VDDA VSSA
+
+* output side, FB into INN with feedback to VC
+XR1F FB INN VSSA rppd w=1u l=769u b=0
+XR3F FB C3F VSSA rppd w=1u l=5.83u b=0
+XC3F C3F INN cap_cmim w=27u l=27u
+XRBF INN VSSA VSSA rppd w=1u l=769u b=0
+XR2F INN C1F VSSA rppd w=1u l=62.4u b=0
+XC1FA C1F VC cap_cmim w=59u l=59u
+XC1FB C1F VC cap_cmim w=59u l=59u
+XC2F INN VC cap_cmim w=7.9u l=7.9u
+
+* envelope side, an exact copy with its feedback to ground
+XR1E ENV INP VSSA rppd w=1u l=769u b=0
+XR3E ENV C3E VSSA rppd w=1u l=5.83u b=0
+XC3E C3E INP cap_cmim w=27u l=27u
+XRBE INP VSSA VSSA rppd w=1u l=769u b=0
+XR2E INP C1E VSSA rppd w=1u l=62.4u b=0
+XC1EA C1E VSSA cap_cmim w=59u l=59u
+XC1EB C1E VSSA cap_cmim w=59u l=59u
+XC2E INP VSSA cap_cmim w=7.9u l=7.9u
+
+* EN low empties both integrators, so the OTA follows INP at ground and VC starts from zero
+XIP ENB EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN ENB EN VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS1F C1F ENB VC VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2F INN ENB VC VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1E C1E ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2E INP ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends compensation

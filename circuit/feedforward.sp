@@ -1,0 +1,21 @@
+* Envelope feedforward and output derivative networks
+
+.subckt feedforward ENV FB FF FD VDDA VSSA
+
+* envelope divider, 0.4 at low frequency
+XRTOP ENV FF VSSA rppd w=1u l=230.5u b=0
+XRBOTTOM FF VSSA VSSA rppd w=1u l=153.6u b=0
+* lead of 27.5 ns across the upper resistor, against the output filter's lag
+XCLEAD ENV FF cap_cmim w=17.4u l=17.4u
+
+* output high-pass, 3.1 ns
+XCD FB FD cap_cmim w=14.3u l=14.3u
+XRD FD REFERENCE VSSA rppd w=1u l=38.2u b=0
+
+* reference, a sixth of VDDA
+XRA VDDA REFERENCE VSSA rppd w=1u l=192u b=0
+XRB REFERENCE VSSA VSSA rppd w=1u l=38.2u b=0
+* holds the high-pass return quiet up to the crossover
+XCREF1 REFERENCE VSSA cap_cmim w=57.7u l=57.7u
+XCREF2 REFERENCE VSSA cap_cmim w=57.7u l=57.7u
+.ends feedforward
