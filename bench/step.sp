@@ -1,17 +1,19 @@
-* Tuprise step: 0.6 to 2.2 V envelope step, bang-bang enabled
+* Tuprise step: 0.6 to 2.2 V envelope step with the bang-bang source, and again without it
 .include ../circuit/modulator.sp
 .include board.sp
 
 .param vdd=3.3
-.param envelope_low=0.6 envelope_high=2.2 step_at=0.6u measure_stop=1.3u
+.param envelope_low=0.6 envelope_high=2.2 step_at=0.4u fall_at=0.8u second_step_at=1.2u measure_stop=1.6u
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0
 Vpower SUPPLY SUPPLY_POWER 0
-Venv ENV_SOURCE 0 pwl(0 {envelope_low} {step_at} {envelope_low} {step_at+20n} {envelope_high})
+Venv ENV_SOURCE 0 pwl(0 {envelope_low} {step_at} {envelope_low} {step_at+20n} {envelope_high}
++ {fall_at} {envelope_high} {fall_at+20n} {envelope_low} {second_step_at} {envelope_low} {second_step_at+20n} {envelope_high})
 Vclk CLK_SOURCE 0 pulse(0 {vdd} 2n 0.5n 0.5n 9.5n 20n)
 Ven EN_SOURCE 0 {vdd}
-Vbb_en BB_EN_SOURCE 0 {vdd}
+* BB_EN falls while the output sits low, so the second step shows the buck alone.
+Vbb_en BB_EN_SOURCE 0 pwl(0 {vdd} {fall_at+0.2u} {vdd} {fall_at+0.2u+1n} 0)
 
 Xchip VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB modulator
 Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
@@ -23,9 +25,9 @@ Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 
 .tran 0.05n {measure_stop}
 .control
-save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) v(xchip.xbangbang.on)
+save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.xbb.lwire)
 run
 rusage time
-write step.raw v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) v(xchip.xbangbang.on)
+write step.raw v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.xbb.lwire)
 .endc
 .end

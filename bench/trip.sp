@@ -23,14 +23,14 @@ Xen en en_pad package_pin
 Vbb_en bb_en_source 0 {vdd}
 Rbb_en bb_en_source bb_en_pad 50
 Xbb_en bb_en bb_en_pad package_pin
-* each level held while the output falls 30 to 140 mV below it at 25 mV/us, then rises at twice that
-Venv env_source 0 pwl(0n 0.8 6700n 0.8 6900n 1.5 13600n 1.5 13800n 2.1 20500n 2.1)
+* each level held while the output falls 35 to 125 mV below it at 25 mV/us, then rises at twice that
+Venv env_source 0 pwl(0n 0.8 5500n 0.8 5700n 1.5 11200n 1.5 11400n 2.1 16900n 2.1)
 Renv env_source env_pad 50
 Xenv env env_pad package_pin
 
 * The output capacitor is stiff over these ramps, so a source stands in for it.
-Vout out 0 pwl(0n 0.77 100n 0.77 4500n 0.66 6700n 0.77 6900n 1.47 7000n 1.47 11400n 1.36
-+ 13600n 1.47 13800n 2.07 13900n 2.07 18300n 1.96 20500n 2.07)
+Vout out 0 pwl(0n 0.765 100n 0.765 3700n 0.675 5500n 0.765 5700n 1.465 5800n 1.465
++ 9400n 1.375 11200n 1.465 11400n 2.065 11500n 2.065 15100n 1.975 16900n 2.065)
 Xfb fb out package_pin
 Xbb bb_pin out package_pin
 Vsense bb bb_pin 0
@@ -47,7 +47,11 @@ Cpad_fb fb vssa 1p
 Cpad_en en vssa 1p
 Cpad_bb_en bb_en vssa 1p
 
-.tran 20n 20520n
+* At reltol=1e-3 about a fifth of the mismatch runs stopped with 'timestep too small' in the
+* comparator's regenerative edges. A tighter tolerance, steps of at most 5 ns and 1 fF on
+* every node keep them converging.
+.option reltol=1e-4 cshunt=1e-15
+.tran 20n 16920n 0 5n
 .control
 run
 let offset = (v(env) - v(fb)) * 1000

@@ -48,7 +48,9 @@ XM_SHARPEN_P sharp third VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.6
 XM_SHARPEN_N sharp third VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 XM_DECISION_P on sharp VDDA VDDA sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the NAND and the hysteresis switch
 XM_DECISION_N on sharp VSSA VSSA sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the NAND and the hysteresis switch
-XM_DECOUPLE VSSA VDDA VSSA VSSA sg13_hv_nmos w=100u l=20u ng=5 as=22p ad=22p ps=122.2u pd=122.2u $ 10 pF against bond wire bounce
+* The 10 ohm damps the bond wires' resonance with the decoupling, which otherwise rings at 1 GHz.
+XM_DECOUPLE VSSA decouple VSSA VSSA sg13_hv_nmos w=100u l=20u ng=5 as=22p ad=22p ps=122.2u pd=122.2u $ 10 pF against bond wire bounce
+XR_DECOUPLE VDDA decouple VSSA rppd w=20u l=0.77u b=0 $ 10 ohm, near the 14 ohm of 2 nH and 10 pF
 
 * enable gate
 * The NAND and the driver sit on VDDP, so that their edges do not bounce VSSA under the dividers.

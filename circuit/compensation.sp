@@ -3,24 +3,24 @@
 .subckt compensation ENV FB INP INN VC EN VDDA VSSA
 
 * output side, FB into INN with feedback to VC
-XR1F FB INN VSSA rppd w=1u l=769u b=0
-XR3F FB C3F VSSA rppd w=1u l=5.83u b=0
-XC3F C3F INN cap_cmim w=27u l=27u
-XRBF INN VSSA VSSA rppd w=1u l=769u b=0
-XR2F INN C1F VSSA rppd w=1u l=62.4u b=0
-XC1FA C1F VC cap_cmim w=59u l=59u
-XC1FB C1F VC cap_cmim w=59u l=59u
-XC2F INN VC cap_cmim w=7.9u l=7.9u
+XR1F FB INN VSSA rppd w=1u l=384.4u b=0
+XR3F FB C3F VSSA rppd w=1u l=4.86u b=0
+XC3F C3F INN cap_cmim w=24.3u l=24.3u
+XRBF INN VSSA VSSA rppd w=1u l=384.4u b=0
+XR2F INN C1F VSSA rppd w=1u l=81.6u b=0
+XC1FA C1F VC cap_cmim w=50.7u l=50.7u
+XC1FB C1F VC cap_cmim w=50.7u l=50.7u
+XC2F INN VC cap_cmim w=7.23u l=7.23u
 
 * envelope side, an exact copy with its feedback to ground
-XR1E ENV INP VSSA rppd w=1u l=769u b=0
-XR3E ENV C3E VSSA rppd w=1u l=5.83u b=0
-XC3E C3E INP cap_cmim w=27u l=27u
-XRBE INP VSSA VSSA rppd w=1u l=769u b=0
-XR2E INP C1E VSSA rppd w=1u l=62.4u b=0
-XC1EA C1E VSSA cap_cmim w=59u l=59u
-XC1EB C1E VSSA cap_cmim w=59u l=59u
-XC2E INP VSSA cap_cmim w=7.9u l=7.9u
+XR1E ENV INP VSSA rppd w=1u l=384.4u b=0
+XR3E ENV C3E VSSA rppd w=1u l=4.86u b=0
+XC3E C3E INP cap_cmim w=24.3u l=24.3u
+XRBE INP VSSA VSSA rppd w=1u l=384.4u b=0
+XR2E INP C1E VSSA rppd w=1u l=81.6u b=0
+XC1EA C1E VSSA cap_cmim w=50.7u l=50.7u
+XC1EB C1E VSSA cap_cmim w=50.7u l=50.7u
+XC2E INP VSSA cap_cmim w=7.23u l=7.23u
 
 * EN low empties both integrators, so the OTA follows INP at ground and VC starts from zero
 XIP ENB EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

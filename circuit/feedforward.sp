@@ -5,11 +5,11 @@
 * envelope divider, 0.4 at low frequency
 XRTOP ENV FF VSSA rppd w=1u l=230.5u b=0
 XRBOTTOM FF VSSA VSSA rppd w=1u l=153.6u b=0
-* lead of 27.5 ns across the upper resistor, against the output filter's lag
-XCLEAD ENV FF cap_cmim w=17.4u l=17.4u
+* lead of 51 ns across the upper resistor, against the output filter's lag
+XCLEAD ENV FF cap_cmim w=23.8u l=23.8u
 
-* output high-pass, 3.1 ns
-XCD FB FD cap_cmim w=14.3u l=14.3u
+* output high-pass, 9.6 ns
+XCD FB FD cap_cmim w=25.3u l=25.3u
 XRD FD REFERENCE VSSA rppd w=1u l=38.2u b=0
 
 * reference, a sixth of VDDA

@@ -29,7 +29,7 @@ XR1 S1A S1B VSSA rppd w=1u l=20u b=0
 XP2A X FF S2A VDDA sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XP2B Y FD S2B VDDA sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * sets the feedforward gain against the ramp pair
-XR2 S2A S2B VSSA rppd w=1u l=48.5u b=0
+XR2 S2A S2B VSSA rppd w=1u l=49.8u b=0
 
 * load, diodes with weaker cross-coupled pair for gain
 XDX X X VSSA VSSA sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u

@@ -52,18 +52,18 @@ CORNERS = [
 @dataclasses.dataclass(frozen=True)
 class Design:
     # one side of the balanced type-III network; the envelope side is an exact copy
-    r1: float = 200e3
-    r2: float = 16.3e3
-    r3: float = 1.59e3
-    c1: float = 10.47e-12
-    c2: float = 0.0943e-12
-    c3: float = 1.10e-12
+    r1: float = 100e3
+    r2: float = 21.26e3
+    r3: float = 1.318e3
+    c1: float = 7.72e-12
+    c2: float = 0.0796e-12
+    c3: float = 0.887e-12
     # PWM comparator and its feedforward pair
     ramp_fraction: float = 1 / 4.6  # ramp peak-to-peak over VDDA, held by the ramp's amplitude loop
-    pair_ratio: float = 0.555  # feedforward pair over ramp pair transconductance, a resistor ratio
+    pair_ratio: float = 0.543  # feedforward pair over ramp pair transconductance, a resistor ratio
     divider: float = 0.4  # envelope fraction at the feedforward pair
-    lead: float = 27.5e-9  # capacitor across the divider's upper resistor, times that resistor
-    derivative: float = 3.09e-9  # output high-pass, cmim times rppd
+    lead: float = 51.1e-9  # capacitor across the divider's upper resistor, times that resistor
+    derivative: float = 9.61e-9  # output high-pass, cmim times rppd
     offset: float = 0.3  # pair_ratio times the high-pass reference, where VC sits at zero error
     duty_low: float = 0.0
     duty_high: float = 0.93
@@ -81,7 +81,7 @@ class Design:
 
 
 # The network's poles and zeros, as the search below left them (crossover at tt, Hz).
-PLACEMENT = {"crossover": 8.03e6, "zero1": 0.933e6, "zero2": 0.718e6, "pole1": 104.5e6, "pole2": 91.2e6}
+PLACEMENT = {"crossover": 9.35e6, "zero1": 0.970e6, "zero2": 1.771e6, "pole1": 95.0e6, "pole2": 136.2e6}
 
 
 def place_network(design, crossover, zero1, zero2, pole1, pole2):
@@ -230,13 +230,18 @@ class Loop:
         controller = np.array([half - vc, half - vc, envelope - half, half, half, envelope - half, vc])
         return controller, np.array([current, envelope])
 
-    def run(self, envelope, duration, bang=False, start=None):
+    def enabled(self, envelope):
+        """States just after EN rises: integrators emptied, the envelope side held at ground, the output at zero."""
+        controller = np.array([0.0, 0.0, 0.0, 0.0, 0.0, envelope, 0.0])
+        return controller, np.zeros(2)
+
+    def run(self, envelope, duration, bang=False, start=None, states=None):
         """Times, output, envelope and bang-bang current on a grid of self.step."""
         design, corner = self.design, self.corner
         count = int(round(duration / self.step))
         times = np.arange(count) * self.step
         env = np.array([envelope(t) for t in times])
-        controller, plant = self.settled(env[0] if start is None else start)
+        controller, plant = states or self.settled(env[0] if start is None else start)
         delay = int(round(corner.delay / self.step))
         bang_delay = int(round(design.bang_delay / self.step))
         duties = np.zeros(count + delay)
@@ -313,6 +318,10 @@ def evaluate(design, corner, step=0.05e-9):
     unassisted = rise_time(times, output, 0.6, 2.2)
     times, output, env, _ = loop.run(sine_envelope(0.8, 2.2, 1e6), 2.0e-6)
     window = times >= 1.0e-6
+    sine = 1e3 * float(np.abs(output[window] - env[window]).max())
+    times, output, _, _ = loop.run(lambda t: 1.65, 3.0e-6, states=loop.enabled(1.65))
+    outside = np.nonzero(np.abs(output - 1.65) > 0.02 * 1.65)[0]
+    startup = 1e9 * times[outside[-1]] if len(outside) else 0.0
     return {
         "pwm_gain": pwm_gain(design, corner),
         "feedforward": feedforward_fraction(design, corner),
@@ -324,7 +333,9 @@ def evaluate(design, corner, step=0.05e-9):
         "rise_ns": rise,
         "rise_unassisted_ns": unassisted,
         "bang_turn_ons": turn_ons,
-        "sine_error_mv": 1e3 * float(np.abs(output[window] - env[window]).max()),
+        "sine_error_mv": sine,
+        "startup_ns": startup,
+        "startup_peak_v": float(output.max()),
     }
 
 
@@ -355,8 +366,8 @@ def search(design, evaluations):
         for corner in CORNERS:
             figures = evaluate(candidate, corner, 0.1e-9)
             margin = figures["phase_margin_deg"]
-            worst.append(max(figures["overshoot_pct"] / 13, figures["settle_ns"] / 850, figures["sine_error_mv"] / 85,
-                             figures["gain_25mhz"] / 0.45, 50 / margin if margin > 0 else 9))
+            worst.append(max(figures["overshoot_pct"] / 12, figures["settle_ns"] / 850, figures["sine_error_mv"] / 65,
+                             figures["startup_ns"] / 1500, figures["gain_25mhz"] / 0.45, 50 / margin if margin > 0 else 9))
         return max(worst)
 
     start = np.log([PLACEMENT[key] for key in keys] + [design.derivative, design.pair_ratio, design.lead])

@@ -96,15 +96,27 @@ def steady(run):
     return figures | switch_stress(run, start, stop)
 
 
-def step(run):
-    at, stop = run.parameter("step_at"), run.parameter("measure_stop")
-    low, high = run.parameter("envelope_low"), run.parameter("envelope_high")
-    time, averaged = measure.sliding_average(run.time, run["v(out)"], PERIOD, PERIOD, stop)
+def _rise(run, time, averaged, at, stop, high):
     before = averaged[(time > at - 100e-9) & (time <= at)].mean()
+    return measure.transition_time(time, averaged, before, high, at, stop), before
+
+
+def step(run):
+    """The first step has the bang-bang source, the second, after the output has fallen back, has not."""
+    at, fall, again, stop = (run.parameter(name) for name in ("step_at", "fall_at", "second_step_at", "measure_stop"))
+    high = run.parameter("envelope_high")
+    time, averaged = measure.sliding_average(run.time, run["v(out)"], PERIOD, PERIOD, stop)
+    bang = run["i(l.xboard.xbb.lwire)"]
+    assisted, start = _rise(run, time, averaged, at, fall, high)
+    alone, _ = _rise(run, time, averaged, again, stop, high)
     figures = {
-        "rise_ns": 1e9 * measure.transition_time(time, averaged, before, high, at, stop),
-        "start_v": before,
-        "bang_turn_ons": measure.count_turn_ons(run.time, run["v(xchip.xbangbang.on)"], run.vdd / 2, at, stop),
+        "rise_ns": 1e9 * assisted,
+        "rise_unassisted_ns": 1e9 * alone,
+        "assist_ratio": alone / assisted,
+        "start_v": start,
+        "bang_turn_ons": measure.count_turn_ons(run.time, bang, 0.02, at, fall),
+        "bang_peak_ma": 1e3 * measure.peak(run.time, bang, at, fall),
+        "bang_peak_disabled_ma": 1e3 * measure.peak(run.time, bang, fall + 0.2e-6, stop),
     }
     return figures | switch_stress(run, at, stop)
 

@@ -1,0 +1,93 @@
+Design notes
+============
+
+Each entry is a design failure met while building Tuprise, with its cause and the fix. Figures are from the
+schematic unless an entry says otherwise.
+
+Loop model
+----------
+
+**A ramp charged from VDDA over rppd could not meet the rows.** The first averaged model used a ramp whose current
+came from VDDA over an rppd resistor, so the PWM gain and the feedforward fraction moved with the RC product, 0.81 to
+1.21 of typical, and the network's own RC spread compounds it at crossover. The best network the model found left
+more than 1 us of settling and 87 mV of sine error at a slow corner. We added an amplitude loop to the ramp, which
+holds its peak to a fixed fraction of VDDA. The model then meets every row at all six corners.
+
+**Loop delay budget.** The plan allowed 4.0 ns at tt and 5.0 ns slow. A refinement with 4.5 and 5.8 ns left the
+stability step unsettled after 1 us. The transistor blocks give about 3.4 ns at tt and 4.6 ns at slow_hot, and the
+model's figures are taken with those.
+
+Ramp
+----
+
+**Ramp amplitude spread 2.2 to 1.** The first ramp mirrored (VDDA - Vsg)/R into 1 pF. Its peak was 0.49 V at
+slow_hot and 1.07 V at fast_cold, because the PMOS diode's Vsg and the RC product both move. Fix: the amplitude loop.
+A replica ramp is held at its peak while the clock is high, and a degenerated error amplifier, powered only during
+that half period, moves the control current. The peak now sits within 2 % of 4.6 times below VDD at tt, slow_hot and
+fast_cold.
+
+**Amplitude loop could not reach the control voltage.** A PMOS-input amplifier driving the PMOS source gate directly
+could not pull its output above its own input common mode plus Vsg, about 2 V, where the gate had to be. Fix: the
+amplifier drives an NMOS control current into a PMOS diode, at about 1 V.
+
+**The loop's state in the operating point.** With the clock standing still the error amplifier saw a full-rail
+replica and drove the control node to a rail, so every transient began with no ramp. A back-to-back pseudo-resistor
+to a preset was too weak against leakage and left the node floating. Fix: a 100 um long, always-on NMOS ties the
+control node to the preset diode. The operating point then starts within about 25 % of the settled current and the
+loop settles in about 150 ns.
+
+**Held peak 8 % above its target.** Switching the error amplifier's tails injects charge into the control node
+every period, so the loop settles with the held peak above its target. The PWM gain it leaves is 4.48 to 4.68 over
+the three corners run, which the loop tolerates, so we kept it and sized the target for the gain the model assumes.
+
+PWM comparator
+--------------
+
+**Delay 3 ns against 1.5 ns.** The first cut with a plain diode load and a small second stage took 2.4 ns from the
+static trip point. A stronger cross-coupled load, smaller ramp-pair degeneration and a lighter Schmitt trigger brought
+it to about 2.1 ns at tt. The loop model carries the measured delay. The comparator is still 0.6 ns over its budget,
+which the faster power stage makes up.
+
+Power stage
+-----------
+
+**Dead time too short or dependent on matched delays.** Cross-coupled NORs fed back from PON and NON gave 0.29 and
+0.09 ns at tt, because the two driver chains differ by 0.13 ns. Fix: each NOR senses the other switch's real gate.
+
+**PMOS drain-source voltage 5.1 to 5.4 V.** During each dead time the inductor current flows in the NMOS's junction
+diode, which the kit models with about 1.1 V at 50 mA, so the PMOS sees VDDP plus that drop. Neither overlapping the
+edges nor 1 pF more on LX cured it. Fix: Schottky clamps (the kit's schottky_nbl1) across both switches. The driver
+bench's peak fell to 3.71 V at tt and 4.01 V at fast_cold.
+
+**Decoupling that shorted the supply.** The driver bench's decoupling MOS had its drain on VDDP, so it conducted.
+Fix: drain and source on VSSP. The top level had it right.
+
+**Decoupling useless at 1 GHz.** Fingers of 22.5 um gave 198 pF at 1 MHz and 10 pF at 1 GHz. Fix: 10 um fingers,
+which keep about 220 pF at 1 GHz.
+
+Bias and OTA
+------------
+
+**OTA phase margin 56 degrees.** A plain Miller OTA at 150 MHz lost 30 to 42 degrees in the network at its 30 to
+40 MHz crossover. Fix: a 7.3 kohm rppd in series with the Miller capacitor, with the bandwidth raised to about
+180 MHz, for 70 to 81 degrees at every corner.
+
+**OTA offset 5.6 mV sigma.** The kit's 3 nm length spread is not scaled by area, so it dominates at 0.4 um. Fix:
+0.6 um on the pair and 1.5 um on the load, for 2.0 mV.
+
+**Pair out of saturation at 0.3 V common mode, slow_hot.** Fix: the pair's wells at VDDA.
+
+**Upper clamp at 1.4 V.** Fix: a weak-inversion sense device with a 20 times mirror, clamping at 0.95 to 1.15 V.
+
+**The reference node stalled ngspice.** The board's 20 uA source reached the bias block through a bond wire onto a
+self-cascoded diode whose cascode gates sat on the input node. Whole-loop runs stopped with a time step too small at
+that node, both in the operating point and at hard switch commutations. Fix: a plain two-unit diode behind an
+rppd and cmim filter on chip, 5 pF of board trace at the pad, and the Schottky clamps above, which soften the
+commutation that set it off. No output needs a cascode, because each feeds a PMOS diode near VDDA - 1 V.
+
+Benches
+-------
+
+**Operating point against a held output.** An .ic of the output fought whichever switch the frozen comparator had
+turned on, through about 3 ohm, so the operating point carried 0.5 A and the first nanoseconds were violent. Fix: the
+benches also hold both switch requests low in the operating point, so the held switch node fights nothing.
