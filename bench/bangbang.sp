@@ -38,11 +38,13 @@ Rload out 0 50
 Xbias iref ib_ota ib_cmp ib_bb ib_ofs vdda vssa bias
 Xbangbang env fb bb en bb_en ib_bb ib_ofs vdda vssa vddp vssp bangbang
 
-* the other bias loads, the chip's decoupling and pad capacitance
+* the rest of the chip: the other bias loads, decoupling and pad capacitance
 Rota_bias ib_ota vdda 100k
 Rcomparator_bias ib_cmp vdda 100k
-Cdecouple vddp decouple 220p
-Rdecouple decouple vssp 0.5
+Ccontrol vdda control_esr 100p
+Rcontrol control_esr vssa 1
+Cpower vddp power_esr 220p
+Rpower power_esr vssp 0.5
 Cpad_iref iref vssa 1p
 Cpad_env env vssa 1p
 Cpad_fb fb vssa 1p

@@ -2,7 +2,6 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param vdd=3.3
 .param envelope_low=0.8 envelope_high=2.2 measure_start=1.4u measure_stop=2.4u
 
 Vsupply SUPPLY 0 {vdd}

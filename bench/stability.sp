@@ -2,7 +2,6 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param vdd=3.3
 .param envelope_low=1.4 envelope_high=1.9 step_at=0.6u measure_stop=2.1u
 
 Vsupply SUPPLY 0 {vdd}

@@ -2,7 +2,6 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param vdd=3.3
 .param envelope=1.65 enable_at=50n measure_stop=3u
 
 Vsupply SUPPLY 0 {vdd}

@@ -2,7 +2,6 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param vdd=3.3
 .param envelope=1.65 measure_start=0.4u measure_stop=0.9u
 
 Vsupply SUPPLY 0 {vdd}

@@ -2,7 +2,6 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param vdd=3.3
 .param envelope_low=0.6 envelope_high=2.2 step_at=0.4u fall_at=0.8u second_step_at=1.2u measure_stop=1.6u
 
 Vsupply SUPPLY 0 {vdd}

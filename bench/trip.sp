@@ -38,19 +38,21 @@ Vsense bb bb_pin 0
 Xbias iref ib_ota ib_cmp ib_bb ib_ofs vdda vssa bias
 Xbangbang env fb bb en bb_en ib_bb ib_ofs vdda vssa vddp vssp bangbang
 
-* the other bias loads, and pad capacitance
+* the rest of the chip: the other bias loads, the control blocks' decoupling, pad capacitance
+* Without the decoupling, the control supply's bond wire alone feeds the comparator's edges,
+* and a quarter of the mismatch runs stopped with 'timestep too small' at node vdda.
 Rota_bias ib_ota vdda 100k
 Rcomparator_bias ib_cmp vdda 100k
+Ccontrol vdda control_esr 100p
+Rcontrol control_esr vssa 1
 Cpad_iref iref vssa 1p
 Cpad_env env vssa 1p
 Cpad_fb fb vssa 1p
 Cpad_en en vssa 1p
 Cpad_bb_en bb_en vssa 1p
 
-* At reltol=1e-3 about a fifth of the mismatch runs stopped with 'timestep too small' in the
-* comparator's regenerative edges. A tighter tolerance, steps of at most 5 ns and 1 fF on
-* every node keep them converging.
-.option reltol=1e-4 cshunt=1e-15
+* Steps of at most 5 ns and 1 fF on every node help the comparator's regenerative edges converge.
+.option cshunt=1e-15
 .tran 20n 16920n 0 5n
 .control
 run

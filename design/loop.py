@@ -34,18 +34,19 @@ class Corner:
     gbw: float  # OTA unity-gain frequency into the network
     switch: float  # switch on-resistance over typical
     ramp: float = 1.0  # ramp amplitude over its typical value, left by the ramp's amplitude loop
+    dead: float = 0.5e-9  # dead time on each edge
     locked: bool = True
 
 
 # Delays, switch resistance and ramp amplitude come from the block benches (comparator, driver, ramp) at each corner.
 CORNERS = [
-    Corner("tt", 3.3, 1.0, 1.0, 3.4e-9, 150e6, 1.0),
-    Corner("slow_hot", 3.0, 1.1, 1.1, 4.6e-9, 110e6, 1.45, 1.02),
-    Corner("slow_cold", 3.0, 1.1, 1.1, 4.2e-9, 140e6, 1.15, 1.02),
-    Corner("fast_cold", 3.6, 0.9, 0.9, 2.8e-9, 190e6, 0.8, 0.98),
+    Corner("tt", 3.3, 1.0, 1.0, 3.4e-9, 150e6, 1.0, 1.0, 0.51e-9),
+    Corner("slow_hot", 3.0, 1.1, 1.1, 4.6e-9, 110e6, 1.45, 1.02, 0.70e-9),
+    Corner("slow_cold", 3.0, 1.1, 1.1, 4.2e-9, 140e6, 1.15, 1.02, 0.61e-9),
+    Corner("fast_cold", 3.6, 0.9, 0.9, 2.8e-9, 190e6, 0.8, 0.98, 0.39e-9),
     # supply against passives, crossed as the specification's ranges allow
-    Corner("high_supply_wcs", 3.6, 1.1, 1.1, 3.4e-9, 150e6, 0.9, 1.0, False),
-    Corner("low_supply_bcs", 3.0, 0.9, 0.9, 4.6e-9, 110e6, 1.45, 1.0, False),
+    Corner("high_supply_wcs", 3.6, 1.1, 1.1, 3.4e-9, 150e6, 0.9, 1.0, 0.45e-9, False),
+    Corner("low_supply_bcs", 3.0, 0.9, 0.9, 4.6e-9, 110e6, 1.45, 1.0, 0.70e-9, False),
 ]
 
 
@@ -230,6 +231,14 @@ class Loop:
         controller = np.array([half - vc, half - vc, envelope - half, half, half, envelope - half, vc])
         return controller, np.array([current, envelope])
 
+    def switch_node(self, duty, current):
+        """The switch node's average. The PMOS turns on one dead time after PWM rises, and LX leaves its rail early or
+        late on each edge, by one dead time, where the inductor current at that edge is negative."""
+        ripple = self.corner.vdd * duty * (1 - duty) * PERIOD / INDUCTANCE
+        edges = (current - ripple / 2 < 0) + (current + ripple / 2 < 0)
+        high = duty + self.corner.dead / PERIOD * (edges - 1)
+        return min(max(high, 0.0), 1.0) * self.corner.vdd
+
     def enabled(self, envelope):
         """States just after EN rises: integrators emptied, the envelope side held at ground, the output at zero."""
         controller = np.array([0.0, 0.0, 0.0, 0.0, 0.0, envelope, 0.0])
@@ -273,7 +282,7 @@ class Loop:
                 on = False
             decisions[n + bang_delay] = on
             bang_current[n] = design.bang_current * decisions[n]
-            node = duties[n] * corner.vdd
+            node = self.switch_node(duties[n], plant[0])
             plant = self.plant_a @ plant + self.plant_b @ np.array([node, bang_current[n]])
         return times, output, env, bang_current
 
@@ -366,7 +375,7 @@ def search(design, evaluations):
         for corner in CORNERS:
             figures = evaluate(candidate, corner, 0.1e-9)
             margin = figures["phase_margin_deg"]
-            worst.append(max(figures["overshoot_pct"] / 12, figures["settle_ns"] / 850, figures["sine_error_mv"] / 65,
+            worst.append(max(figures["overshoot_pct"] / 12, figures["settle_ns"] / 850, figures["sine_error_mv"] / 55,
                              figures["startup_ns"] / 1500, figures["gain_25mhz"] / 0.45, 50 / margin if margin > 0 else 9))
         return max(worst)
 
