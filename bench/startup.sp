@@ -19,7 +19,7 @@ Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 * the output capacitor starts empty
 .ic v(OUT)=0
 
-.tran 0.05n {measure_stop}
+.tran 0.05n {measure_stop} 0 0.25n
 .control
 save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.lbuck)
 run

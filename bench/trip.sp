@@ -23,14 +23,14 @@ Xen en en_pad package_pin
 Vbb_en bb_en_source 0 {vdd}
 Rbb_en bb_en_source bb_en_pad 50
 Xbb_en bb_en bb_en_pad package_pin
-* each level held while the output falls 35 to 125 mV below it at 25 mV/us, then rises at twice that
-Venv env_source 0 pwl(0n 0.8 5500n 0.8 5700n 1.5 11200n 1.5 11400n 2.1 16900n 2.1)
+* each level held while the output falls 35 to 125 mV below it at 50 mV/us, then rises at twice that
+Venv env_source 0 pwl(0n 0.8 2800n 0.8 2900n 1.5 5700n 1.5 5800n 2.1 8620n 2.1)
 Renv env_source env_pad 50
 Xenv env env_pad package_pin
 
 * The output capacitor is stiff over these ramps, so a source stands in for it.
-Vout out 0 pwl(0n 0.765 100n 0.765 3700n 0.675 5500n 0.765 5700n 1.465 5800n 1.465
-+ 9400n 1.375 11200n 1.465 11400n 2.065 11500n 2.065 15100n 1.975 16900n 2.065)
+Vout out 0 pwl(0n 0.765 100n 0.765 1900n 0.675 2800n 0.765 2900n 1.465 3000n 1.465
++ 4800n 1.375 5700n 1.465 5800n 2.065 5900n 2.065 7700n 1.975 8600n 2.065)
 Xfb fb out package_pin
 Xbb bb_pin out package_pin
 Vsense bb bb_pin 0
@@ -39,8 +39,6 @@ Xbias iref ib_ota ib_cmp ib_bb ib_ofs vdda vssa bias
 Xbangbang env fb bb en bb_en ib_bb ib_ofs vdda vssa vddp vssp bangbang
 
 * the rest of the chip: the other bias loads, the control blocks' decoupling, pad capacitance
-* Without the decoupling, the control supply's bond wire alone feeds the comparator's edges,
-* and a quarter of the mismatch runs stopped with 'timestep too small' at node vdda.
 Rota_bias ib_ota vdda 100k
 Rcomparator_bias ib_cmp vdda 100k
 Ccontrol vdda control_esr 100p
@@ -51,9 +49,9 @@ Cpad_fb fb vssa 1p
 Cpad_en en vssa 1p
 Cpad_bb_en bb_en vssa 1p
 
-* Steps of at most 5 ns and 1 fF on every node help the comparator's regenerative edges converge.
+* Steps of at most 1 ns and 1 fF on every node help the Schmitt trigger's snap converge.
 .option cshunt=1e-15
-.tran 20n 16920n 0 5n
+.tran 20n 8620n 0 1n
 .control
 run
 let offset = (v(env) - v(fb)) * 1000

@@ -126,6 +126,11 @@ Xdummy_f5 VBP VDDP VDDP VDDP bangbang_unit
 Xdummy_f6 VBP VDDP VDDP VDDP bangbang_unit
 
 * wire loads
+* The Schmitt trigger snaps with only its junctions on these nets, and the snap stops the
+* transient. We give them their wire loads.
+XW_THIRD third VSSA cparasitic c=5f
+XW_SHARP sharp VSSA cparasitic c=5f
+XW_ON on VSSA cparasitic c=10f
 XW_VBP VBP VDDP cparasitic c=200f
 XW_DRIVE drive VSSP cparasitic c=150f
 XW_BB BB VSSP cparasitic c=300f
