@@ -2,7 +2,7 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope_low=1.4 envelope_high=1.9 step_at=0.6u measure_stop=2.1u
+.param envelope_low=1.4 envelope_high=1.9 step_at=0.5u measure_stop=1.8u
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0
@@ -20,7 +20,7 @@ Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 * Both switch requests are held low in the operating point, so that no switch fights the held switch node.
 .ic v(OUT)=1.4 v(Xboard.lx_pad)=1.414 v(LX)=1.414 v(Xchip.pon)=0 v(Xchip.non)=0 v(Xchip.vc)=0.25
 
-.tran 0.05n {measure_stop} 0 0.25n
+.tran 0.05n {measure_stop} 0 0.15n
 .control
 save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn)
 run

@@ -2,7 +2,7 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope=1.65 enable_at=50n measure_stop=3u
+.param envelope=1.65 enable_at=50n measure_stop=2.4u
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0
@@ -19,7 +19,7 @@ Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 * the output capacitor starts empty
 .ic v(OUT)=0
 
-.tran 0.05n {measure_stop} 0 0.25n
+.tran 0.05n {measure_stop} 0 0.15n
 .control
 save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.lbuck)
 run

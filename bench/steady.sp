@@ -20,7 +20,7 @@ Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 * Both switch requests are held low in the operating point, so that no switch fights the held switch node.
 .ic v(OUT)=1.65 v(Xboard.lx_pad)=1.665 v(LX)=1.665 v(Xchip.pon)=0 v(Xchip.non)=0 v(Xchip.vc)=0.25
 
-.tran 0.05n {measure_stop} 0 0.25n
+.tran 0.05n {measure_stop} 0 0.15n
 .control
 save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(vcontrol) i(vpower)
 run

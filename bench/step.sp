@@ -22,7 +22,7 @@ Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 * Both switch requests are held low in the operating point, so that no switch fights the held switch node.
 .ic v(OUT)=0.6 v(Xboard.lx_pad)=0.606 v(LX)=0.606 v(Xchip.pon)=0 v(Xchip.non)=0 v(Xchip.vc)=0.25
 
-.tran 0.05n {measure_stop} 0 0.25n
+.tran 0.05n {measure_stop} 0 0.15n
 .control
 save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.xbb.lwire)
 run

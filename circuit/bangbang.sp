@@ -87,43 +87,25 @@ XM_CANCEL_P cancel drive VDDP VDDP sg13_hv_pmos w=24u l=0.4u ng=2 as=8.16p ad=4.
 XM_CANCEL_N cancel drive VSSP VSSP sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ weak, so it trips early on the falling gates
 XC_CANCEL VBP cancel cap_cmim w=27u l=27u $ 1.1 pF, sized in the envelope step bench
 
-* array, rows a to f and columns 1 to 6, dummies on the ring
-Xdummy_a1 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_a2 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_a3 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_a4 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_a5 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_a6 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_b1 VBP VDDP VDDP VDDP bangbang_unit
+* array, rows b to e and columns 2 to 5 inside a ring of dummies
+* The 20 dummies on the ring are off and match nothing, so one instance of 20 stands for them.
+Xdummy VBP VDDP VDDP VDDP bangbang_unit m=20
 Xunit_b2 VBP drive BB VDDP bangbang_unit
 Xunit_b3 VBP drive BB VDDP bangbang_unit
 Xunit_b4 VBP drive BB VDDP bangbang_unit
 Xunit_b5 VBP drive BB VDDP bangbang_unit
-Xdummy_b6 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_c1 VBP VDDP VDDP VDDP bangbang_unit
 Xunit_c2 VBP drive BB VDDP bangbang_unit
 Xunit_c3 VBP drive BB VDDP bangbang_unit
 Xunit_c4 VBP drive BB VDDP bangbang_unit
 Xunit_c5 VBP drive BB VDDP bangbang_unit
-Xdummy_c6 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_d1 VBP VDDP VDDP VDDP bangbang_unit
 Xunit_d2 VBP drive BB VDDP bangbang_unit
 Xunit_d3 VBP drive BB VDDP bangbang_unit
 Xunit_d4 VBP drive BB VDDP bangbang_unit
 Xunit_d5 VBP drive BB VDDP bangbang_unit
-Xdummy_d6 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_e1 VBP VDDP VDDP VDDP bangbang_unit
 Xunit_e2 VBP drive BB VDDP bangbang_unit
 Xunit_e3 VBP drive BB VDDP bangbang_unit
 Xunit_e4 VBP drive BB VDDP bangbang_unit
 Xunit_e5 VBP drive BB VDDP bangbang_unit
-Xdummy_e6 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_f1 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_f2 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_f3 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_f4 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_f5 VBP VDDP VDDP VDDP bangbang_unit
-Xdummy_f6 VBP VDDP VDDP VDDP bangbang_unit
 
 * wire loads
 * The Schmitt trigger snaps with only its junctions on these nets, and the snap stops the

@@ -2,11 +2,12 @@
 
 .subckt feedforward ENV FB FF FD VDDA VSSA
 
-* envelope divider, 0.4 at low frequency
-XRTOP ENV FF VSSA rppd w=1u l=230.5u b=0
-XRBOTTOM FF VSSA VSSA rppd w=1u l=153.6u b=0
-* lead of 51 ns across the upper resistor, against the output filter's lag
-XCLEAD ENV FF cap_cmim w=23.8u l=23.8u
+* envelope divider, 0.416 at low frequency
+* 4 % above the fraction that cancels the PWM gain, for the switches' IR drop at the envelope's peaks
+XRTOP ENV FF VSSA rppd w=1u l=224.3u b=0
+XRBOTTOM FF VSSA VSSA rppd w=1u l=159.8u b=0
+* lead of 75 ns across the upper resistor, against the output filter's lag
+XCLEAD ENV FF cap_cmim w=29.2u l=29.2u
 
 * output high-pass, 9.6 ns
 XCD FB FD cap_cmim w=25.3u l=25.3u

@@ -62,8 +62,8 @@ class Design:
     # PWM comparator and its feedforward pair
     ramp_fraction: float = 1 / 4.6  # ramp peak-to-peak over VDDA, held by the ramp's amplitude loop
     pair_ratio: float = 0.543  # feedforward pair over ramp pair transconductance, a resistor ratio
-    divider: float = 0.4  # envelope fraction at the feedforward pair
-    lead: float = 51.1e-9  # capacitor across the divider's upper resistor, times that resistor
+    divider: float = 0.416  # envelope fraction at the feedforward pair
+    lead: float = 75e-9  # capacitor across the divider's upper resistor, times that resistor
     derivative: float = 9.61e-9  # output high-pass, cmim times rppd
     offset: float = 0.3  # pair_ratio times the high-pass reference, where VC sits at zero error
     duty_low: float = 0.0

@@ -38,7 +38,7 @@ loop settles in about 150 ns.
 
 **Held peak 8 % above its target.** Switching the error amplifier's tails injects charge into the control node
 every period, so the loop settles with the held peak above its target. The PWM gain it leaves is 4.48 to 4.68 over
-the three corners run, which the loop tolerates, so we kept it and sized the target for the gain the model assumes.
+the three corners run, which the loop tolerates, so we kept it, and the model takes a gain of 4.6.
 
 PWM comparator
 --------------
@@ -91,3 +91,28 @@ Benches
 **Operating point against a held output.** An .ic of the output fought whichever switch the frozen comparator had
 turned on, through about 3 ohm, so the operating point carried 0.5 A and the first nanoseconds were violent. Fix: the
 benches also hold both switch requests low in the operating point, so the held switch node fights nothing.
+
+**Every corner ran at 3.3 V.** Each whole-loop deck set its own vdd of 3.3 V after the corner's, and ngspice keeps
+the last definition, so the slow and fast corners ran at the typical supply. Fix: the decks take vdd from the corner
+alone. Figures from before this fix are not quoted anywhere.
+
+**Operating point lost in NaN at three of four corners.** With BB_EN low, or at the cold corners, Newton's first
+iterations left every node at NaN, and gmin stepping, source stepping and the transient operating point then failed
+from there. It did not depend on the .ic values, the Schottky clamps or the bang-bang array, and removing almost any
+one block let it converge, so no single node is to blame. Fix: 1 Tohm from every node to ground (ngspice's rshunt),
+which changes no current by more than a few picoamperes. All five whole-loop decks then find their operating point
+by dynamic gmin stepping at all four corners.
+
+**Steps of 50 ps through the whole run.** ngspice caps the time step at the print step when no limit is given, so the
+0.05 ns print step held every whole-loop run at 50 ps. A cap of 0.25 ns ran the steady deck at tt in 204 CPU seconds
+for each simulated microsecond against 291, with efficiency 77.61 % against 77.65 % and ripple 21.2 mV against
+23.4 mV. A cap of 1 ns stopped in the Schottky clamp within 42 ns.
+
+Bang-bang controller
+--------------------
+
+**Mismatch runs of the trip deck stopped with 'timestep too small'.** The stops come as the comparator's last stage
+snaps, though ngspice names VDDA as the node in trouble. With the step at 5 ns, 4 to 17 of 30
+samples stopped, whatever the tolerances, integration order, solver or shunt capacitance. Wire loads on the
+comparator's last three nets and a 1 ns step cap bring it to 1 or 2 of 30, and a plain inverter in place of the
+Schmitt trigger did no better. It is still open and listed.

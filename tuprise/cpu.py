@@ -8,7 +8,8 @@ from .post import number
 
 
 def runs(folder):
-    """(bench, point, analysis seconds, simulated seconds) for each run folder whose log holds ngspice's total time."""
+    """(bench, point, analysis seconds, simulated seconds, stopped) for each run folder whose log holds ngspice's
+    total time. A run that stopped early counts the time it reached."""
     for log in sorted(Path(folder).glob("*/*/run.log")):
         text = log.read_text(errors="replace")
         seconds = re.findall(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
@@ -24,8 +25,11 @@ def runs(folder):
                 if match:
                     word = match[1].strip("{}")
                     stop = number(parameters.get(word.lower(), word))
+        stopped = re.search(r"Timestep too small; time = ([\d.eE+-]+)", text)
+        if stopped:
+            stop = float(stopped[1])
         if seconds and stop:
-            yield log.parent.parent.name, log.parent.name, float(seconds[-1]), stop
+            yield log.parent.parent.name, log.parent.name, float(seconds[-1]), stop, bool(stopped)
 
 
 def main(argv=None):
@@ -36,8 +40,9 @@ def main(argv=None):
         print(f"no transient run with ngspice's total time under {folder}", file=sys.stderr)
         return 1
     print(f"{'bench':<12}{'point':<28}{'cpu s':>10}{'sim us':>9}{'s/us':>9}")
-    for bench, point, seconds, stop in found:
-        print(f"{bench:<12}{point:<28}{seconds:>10.1f}{stop * 1e6:>9.2f}{seconds / (stop * 1e6):>9.1f}")
+    for bench, point, seconds, stop, stopped in found:
+        note = "  stopped early" if stopped else ""
+        print(f"{bench:<12}{point:<28}{seconds:>10.1f}{stop * 1e6:>9.2f}{seconds / (stop * 1e6):>9.1f}{note}")
     return 0
 
 
