@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/tuprise.toml
 
-.PHONY: test unit signoff step model plots
+.PHONY: test unit signoff step model plots figures
 
 # The whole check: measurement library tests, then the sign-off run, the open items and the CPU log.
 test: unit signoff
@@ -25,3 +25,7 @@ model:
 
 plots:
 	$(PYTHON) design/loop.py --plots doc
+
+# Datasheet plots of the step and the sine at tt, from the raw files of the last signoff run.
+figures:
+	$(PYTHON) -m tuprise.figures --folder build/signoff/tuprise/spec --corner tt --out doc

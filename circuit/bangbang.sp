@@ -1,7 +1,7 @@
 * One array unit: the source's gate stays on VBP and the drain switch turns it on.
-.subckt bangbang_unit VBP DRIVE BB VDDP
-XM_SOURCE drain VBP VDDP VDDP sg13_hv_pmos w=480u l=0.4u ng=24 as=97.2p ad=91.2p ps=529.7u pd=489.1u $ 5.3 mA with 0.7 V across it at 2.1 V out, slow_hot
-XM_SWITCH BB DRIVE drain VDDP sg13_hv_pmos w=300u l=0.4u ng=15 as=60p ad=60p ps=326u pd=326u $ 0.2 V at 5 mA and 2.1 V out
+.subckt bangbang_unit VBP DRIVE BB VDDP units=1
+XM_SOURCE drain VBP VDDP VDDP sg13_hv_pmos w=480u l=0.4u ng=24 m={units} as=97.2p ad=91.2p ps=529.7u pd=489.1u $ 5.8 mA with 0.7 V across it at 2.1 V out, slow_hot
+XM_SWITCH BB DRIVE drain VDDP sg13_hv_pmos w=300u l=0.4u ng=15 m={units} as=60p ad=60p ps=326u pd=326u $ 0.2 V at 5 mA and 2.1 V out
 .ends bangbang_unit
 
 .subckt bangbang ENV FB BB EN BB_EN IBIAS IOFS VDDA VSSA VDDP VSSP
@@ -77,7 +77,7 @@ XM_DRIVER_N drive drive_b VSSP VSSP sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=
 XM_REPLICA_FEED replica_ref IBIAS VDDA VDDA sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA
 XM_REPLICA_REF replica_ref replica_ref VSSA VSSA sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA
 XM_REPLICA_SINK VBP replica_ref VSSA VSSA sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 100 uA
-XM_REPLICA VBP VBP VDDP VDDP sg13_hv_pmos w=8.55u l=0.4u ng=1 as=2.91p ad=2.91p ps=17.78u pd=17.78u $ 1/56 of a unit, 5.6 mA a unit
+XM_REPLICA VBP VBP VDDP VDDP sg13_hv_pmos w=7.74u l=0.4u ng=1 as=2.63p ad=2.63p ps=16.16u pd=16.16u $ 1/62 of a unit, 6.2 mA a unit
 XC_HOLD VBP VDDP cap_cmim w=180u l=180u $ 49 pF against the switch coupling
 
 * charge cancel
@@ -89,7 +89,7 @@ XC_CANCEL VBP cancel cap_cmim w=27u l=27u $ 1.1 pF, sized in the envelope step b
 
 * array, rows b to e and columns 2 to 5 inside a ring of dummies
 * The 20 dummies on the ring are off and match nothing, so one instance of 20 stands for them.
-Xdummy VBP VDDP VDDP VDDP bangbang_unit m=20
+Xdummy VBP VDDP VDDP VDDP bangbang_unit units=20
 Xunit_b2 VBP drive BB VDDP bangbang_unit
 Xunit_b3 VBP drive BB VDDP bangbang_unit
 Xunit_b4 VBP drive BB VDDP bangbang_unit

@@ -75,7 +75,7 @@ class Design:
     # power stage and bang-bang source
     switch_p: float = 3.2
     switch_n: float = 2.2
-    bang_current: float = 80e-3
+    bang_current: float = 99e-3  # 16 units of 6.2 mA
     bang_threshold: float = 0.08
     bang_hysteresis: float = 0.02
     bang_delay: float = 5e-9

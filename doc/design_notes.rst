@@ -48,6 +48,15 @@ static trip point. A stronger cross-coupled load, smaller ramp-pair degeneration
 it to about 2.1 ns at tt. The loop model carries the measured delay. The comparator is still 0.6 ns over its budget,
 which the faster power stage makes up.
 
+Tracking
+--------
+
+**Sine error 102 and 107 mV at the slow corners.** A fit of the period-averaged error against the envelope and its
+slope split it into a lag of about 17 ns at every corner and an amplitude 3.5 % low at tt and 8 % low at the slow
+corners, where the switches' IR drop at the envelope's peaks is largest. Fix: the lead across the feedforward
+divider from 51 to 75 ns, and the divider from 0.4 to 0.416. The sine deck then gave 76 mV at slow_hot and 61 mV at
+fast_cold (schematic, signoff sim of bench sine at each corner, before the final run).
+
 Power stage
 -----------
 
@@ -111,8 +120,27 @@ for each simulated microsecond against 291, with efficiency 77.61 % against 77.6
 Bang-bang controller
 --------------------
 
+**The bang-bang source shortened the tt step by only 1.26 times.** After the longer feedforward lead the buck alone
+rose in 50.7 ns at tt, and the array's 90 mA brought that only to 40.1 ns. Units of 6.7 mA gave 1.52 at tt, but the
+array's current then fell 10.7 % over its first 150 ns at slow_hot, because the sources' drains run out of headroom
+as the output nears 2.1 V, and a wider source (560 um) at 6.7 mA fell 10.8 %. Fix: units of 6.2 mA, a replica of
+1/62 of a unit, which fall 9.6 % at slow_hot (schematic, signoff sim of bench bangbang at each corner).
+
 **Mismatch runs of the trip deck stopped with 'timestep too small'.** The stops come as the comparator's last stage
 snaps, though ngspice names VDDA as the node in trouble. With the step at 5 ns, 4 to 17 of 30
 samples stopped, whatever the tolerances, integration order, solver or shunt capacitance. Wire loads on the
 comparator's last three nets and a 1 ns step cap bring it to 1 or 2 of 30, and a plain inverter in place of the
 Schmitt trigger did no better. It is still open and listed.
+
+**Limit cycle of the array and the buck at 2.2 V, open.** After the 0.6 to 2.2 V step the output sags about 150 mV
+below the envelope each time the array turns off, since the buck's loop answers a 100 mA load step with about that
+much, and the array turns on again every 50 ns. The cycle carries part of the load, so the integrator sees no mean
+error and never takes it over (schematic, signoff run, bench step at tt, 470 to 800 ns). Nothing is changed yet.
+
+Switch stress
+-------------
+
+**4.35 and 4.30 V across the switches at fast_cold, open.** During the step with the buck alone the inductor carries
+more than 200 mA through the dead time, so the low Schottky clamp drops 0.63 V and the rails bounce by 0.25 V, and the
+PMOS sees 4.35 V. The falling step does the same to the NMOS through the high clamp. The steady deck reaches 4.01 V.
+Nothing is changed yet.
