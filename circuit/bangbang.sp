@@ -1,7 +1,7 @@
 * One array unit: the source's gate stays on VBP and the drain switch turns it on.
 .subckt bangbang_unit VBP DRIVE BB VDDP units=1
 XM_SOURCE drain VBP VDDP VDDP sg13_hv_pmos w=480u l=0.4u ng=24 m={units} as=97.2p ad=91.2p ps=529.7u pd=489.1u $ 5.8 mA with 0.7 V across it at 2.1 V out, slow_hot
-XM_SWITCH BB DRIVE drain VDDP sg13_hv_pmos w=300u l=0.4u ng=15 m={units} as=60p ad=60p ps=326u pd=326u $ 0.2 V at 5 mA and 2.1 V out
+XM_SWITCH BB DRIVE drain VDDP sg13_hv_pmos w=300u l=0.4u ng=15 m={units} as=60p ad=60p ps=326u pd=326u $ 0.25 V at 6.2 mA and 2.1 V out
 .ends bangbang_unit
 
 .subckt bangbang ENV FB BB EN BB_EN IBIAS IOFS VDDA VSSA VDDP VSSP

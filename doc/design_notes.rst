@@ -79,7 +79,7 @@ Bias and OTA
 
 **OTA phase margin 56 degrees.** A plain Miller OTA at 150 MHz lost 30 to 42 degrees in the network at its 30 to
 40 MHz crossover. Fix: a 7.3 kohm rppd in series with the Miller capacitor, with the bandwidth raised to about
-180 MHz, for 70 to 81 degrees at every corner.
+180 MHz, for 70 to 80 degrees at every corner (schematic, signoff run, bench ota).
 
 **OTA offset 5.6 mV sigma.** The kit's 3 nm length spread is not scaled by area, so it dominates at 0.4 um. Fix:
 0.6 um on the pair and 1.5 um on the load, for 2.0 mV.
@@ -107,8 +107,8 @@ alone. Figures from before this fix are not quoted anywhere.
 
 **Operating point lost in NaN at three of four corners.** With BB_EN low, or at the cold corners, Newton's first
 iterations left every node at NaN, and gmin stepping, source stepping and the transient operating point then failed
-from there. It did not depend on the .ic values, the Schottky clamps or the bang-bang array, and removing almost any
-one block let it converge, so no single node is to blame. Fix: 1 Tohm from every node to ground (ngspice's rshunt),
+from there. It did not depend on the .ic values, the Schottky clamps or the bang-bang array, and removing any one of
+six blocks let it converge, so no single node is to blame. Fix: 1 Tohm from every node to ground (ngspice's rshunt),
 which changes no current by more than a few picoamperes. All five whole-loop decks then find their operating point
 by dynamic gmin stepping at all four corners.
 
@@ -127,15 +127,15 @@ as the output nears 2.1 V, and a wider source (560 um) at 6.7 mA fell 10.8 %. Fi
 1/62 of a unit, which fall 9.6 % at slow_hot (schematic, signoff sim of bench bangbang at each corner).
 
 **Mismatch runs of the trip deck stopped with 'timestep too small'.** The stops come as the comparator's last stage
-snaps, though ngspice names VDDA as the node in trouble. With the step at 5 ns, 4 to 17 of 30
-samples stopped, whatever the tolerances, integration order, solver or shunt capacitance. Wire loads on the
+snaps, though ngspice names VDDA as the node in trouble. With the step at 5 ns, 4 to 17 of 30 samples stopped, whatever the tolerances, integration order, solver or shunt capacitance. Wire loads on the
 comparator's last three nets and a 1 ns step cap bring it to 1 or 2 of 30, and a plain inverter in place of the
 Schmitt trigger did no better. It is still open and listed.
 
-**Limit cycle of the array and the buck at 2.2 V, open.** After the 0.6 to 2.2 V step the output sags about 150 mV
-below the envelope each time the array turns off, since the buck's loop answers a 100 mA load step with about that
-much, and the array turns on again every 50 ns. The cycle carries part of the load, so the integrator sees no mean
-error and never takes it over (schematic, signoff run, bench step at tt, 470 to 800 ns). Nothing is changed yet.
+**Limit cycle of the array and the buck at 2.2 V, open.** After the 0.6 to 2.2 V step the output falls 110 to
+150 mV below the envelope each time the array turns off, because the buck's loop is slow to take up the array's
+100 mA, and the array turns on again every 50 ns. The period-averaged output then sits at the envelope, so the
+integrator sees little mean error and does not take the load over (schematic, signoff run, bench step at tt, 470 to
+800 ns). Nothing is changed yet.
 
 Switch stress
 -------------
@@ -143,4 +143,6 @@ Switch stress
 **4.35 and 4.30 V across the switches at fast_cold, open.** During the step with the buck alone the inductor carries
 more than 200 mA through the dead time, so the low Schottky clamp drops 0.63 V and the rails bounce by 0.25 V, and the
 PMOS sees 4.35 V. The falling step does the same to the NMOS through the high clamp. The steady deck reaches 4.01 V.
-Nothing is changed yet.
+A first attempt with three times the clamp area and twice the decoupling (440 pF) gave 4.23 and 4.07 V (schematic,
+one ngspice run of the step deck at fast_cold outside CI), still over 4.0 V, so we kept the smaller clamps and the
+220 pF for now.

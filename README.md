@@ -8,14 +8,14 @@ Supply Modulator for Linear Wideband RF Power Amplifiers, R. Turkson, Texas A&M 
 4.8) to sg13_hv devices, a 3.3 V supply and 50 MHz switching, where hv gate charge makes faster switching costly.
 
 ```
- ENV --+-----------------> bangbang: ENV/2 against FB/2, 80 mV offset, NAND with EN and BB_EN, 16 x 5 mA -------> BB
+ ENV --+-----------------> bangbang: ENV/2 against FB/2, 80 mV offset, NAND with EN and BB_EN, 16 x 6.2 mA -----> BB
        |
        +--> compensation (ENV side) --+
        |                              v
        |                           +-----+ VC  +----------------+ PWM +-----------+   +----------+  +--------+
        |   +-> compensation ------>| OTA |---->| pwm_comparator |---->| dead_time |-->| drivers  |->|switches|--> LX
        |   |   (FB side)           +-----+     |  ramp pair     |     +-----------+   +----------+  +--------+
-       +---|--> feedforward: 0.416 ENV, lead --->|  feedforward   |        LX -> 470 nH -> OUT, 4.7 nF, 50 ohm
+       +---|--> feedforward: 0.416 ENV, lead ->|  feedforward   |        LX -> 470 nH -> OUT, 4.7 nF, 50 ohm
            |    FB high-pass --------------->  |  pair          |
            +-- FB                              +----------------+
                CLK --> ramp (one-shot reset, amplitude loop) --^        IREF --> bias --> OTA, comparator, bangbang
@@ -23,9 +23,9 @@ Supply Modulator for Linear Wideband RF Power Amplifiers, R. Turkson, Texas A&M 
 
 The loop has three paths into the PWM comparator. A balanced type-III network around a two-stage OTA integrates ENV
 less the output, a second input pair of the comparator adds 0.416 ENV (with a 75 ns lead for the output filter's
-lag) so that the duty cycle follows the envelope at once, and the same pair subtracts a high-pass copy of the output, which
-damps the LC resonance. The ramp's amplitude is held to a fixed fraction of VDDA, so the PWM gain stays near 4.6 at
-every corner. The plan, its review and the averaged model are in doc/design_review.rst and design/loop.py.
+lag) so that the duty cycle follows the envelope at once, and the same pair subtracts a high-pass copy of the
+output, which damps the LC resonance. The ramp's amplitude is held to a fixed fraction of VDDA, so the PWM gain
+stays near 4.6 at every corner. The plan, its review and the averaged model are in doc/design_review.rst and design/loop.py.
 
 ## Ports
 
