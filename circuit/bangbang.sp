@@ -108,8 +108,8 @@ Xunit_e4 VBP drive BB VDDP bangbang_unit
 Xunit_e5 VBP drive BB VDDP bangbang_unit
 
 * wire loads
-* The Schmitt trigger snaps with only its junctions on these nets, and the snap stops the
-* transient. We give them their wire loads.
+* With only their junctions on these nets, the Schmitt trigger's snap stopped more of the
+* trip deck's mismatch runs with 'timestep too small'.
 XW_THIRD third VSSA cparasitic c=5f
 XW_SHARP sharp VSSA cparasitic c=5f
 XW_ON on VSSA cparasitic c=10f

@@ -10,8 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import measure, raw  # noqa: E402
-
-PERIOD = 20e-9
+from .post import PERIOD  # noqa: E402
 
 
 def step(folder, corner, out):
