@@ -115,7 +115,16 @@ by dynamic gmin stepping at all four corners.
 **Steps of 50 ps through the whole run.** ngspice caps the time step at the print step when no limit is given, so the
 0.05 ns print step held every whole-loop run at 50 ps. A cap of 0.25 ns ran the steady deck at tt in 204 CPU seconds
 for each simulated microsecond against 291, with efficiency 77.61 % against 77.65 % and ripple 21.2 mV against
-23.4 mV. A cap of 1 ns stopped in the Schottky clamp within 42 ns.
+23.4 mV (schematic, single ngspice runs of the steady deck outside CI). A cap of 1 ns stopped in the Schottky clamp
+within 42 ns.
+
+**Whole-loop runs stopped in the Schottky clamp at fast_cold.** With the 0.25 ns cap, the step, stability and sine
+decks at fast_cold stopped with 'timestep too small' in a clamp diode as LX commutated. Fix: a cap of 0.15 ns, with
+which all 20 whole-loop runs finish (schematic, signoff run). It costs about 15 % more time than 0.25 ns.
+
+**Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter
+mismatch, since the kit's devices inside are subcircuits themselves. Fix: the unit takes a units parameter that
+sets m on its two devices.
 
 Bang-bang controller
 --------------------
