@@ -120,7 +120,7 @@ within 42 ns.
 
 **Whole-loop runs stopped in the Schottky clamp at fast_cold.** With the 0.25 ns cap, the step, stability and sine
 decks at fast_cold stopped with 'timestep too small' in a clamp diode as LX commutated. Fix: a cap of 0.15 ns, with
-which all 20 whole-loop runs finish (schematic, signoff run). It costs about 15 % more time than 0.25 ns.
+which all 20 whole-loop runs finish (schematic, signoff run), at 195 to 265 CPU seconds a simulated microsecond.
 
 **Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter
 mismatch, since the kit's devices inside are subcircuits themselves. Fix: the unit takes a units parameter that
