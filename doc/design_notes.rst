@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while building Tuprise, with its cause and the fix. Figures are from the
-schematic unless an entry says otherwise.
+schematic unless an entry says otherwise. An entry that names no run quotes the runs of that block's deck made
+while sizing it, outside CI; the figures of record are the README's, from the sign-off run.
 
 Loop model
 ----------

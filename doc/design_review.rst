@@ -20,7 +20,7 @@ an ngspice run of the transistor netlist, with the bench and corner that made it
    * - R1
      - Feedback alone leaves about 200 mV of error on the 1 MHz sine, since the LC has a Q of 5 into 50 ohm.
      - high
-     - Envelope feedforward into the PWM comparator. The divider of 0.416 sets the fraction near 1.04 at tt, 4 %
+     - Envelope feedforward into the PWM comparator. The divider of 0.416 sets the fraction near 1.04 at tt (model), 4 %
        over the PWM gain for the switches' IR drop, and a 75 ns lead across it answers the output filter's lag.
      - sine bench, every corner; model first.
      - Sine error 63.8 mV at tt, 76.8 slow_hot, 70.3 slow_cold, 60.6 fast_cold (schematic, signoff run, bench sine);
@@ -42,7 +42,8 @@ an ngspice run of the transistor netlist, with the bench and corner that made it
    * - R4
      - A 6 ns slow-corner loop delay with 45 degrees of margin overshoots 15 to 21 %.
      - high
-     - Loop delay measured on the blocks and carried in the model: about 3.4 ns at tt, 4.6 ns at slow_hot.
+     - Loop delay measured on the blocks and carried in the model: about 3.4 ns at tt, 4.6 ns at slow_hot
+       (schematic, block decks while sizing, outside CI).
        The model's phase margin is in the result.
      - stability bench at the slow corners; model.
      - Model phase margin 60 degrees at tt, 48 at slow_hot, 51 at slow_cold, 64 at fast_cold, below the 60 degrees
