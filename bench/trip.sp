@@ -1,4 +1,4 @@
-* Bang-bang controller: trip point and hysteresis at envelopes of 0.8, 1.5 and 2.1 V
+* Bang-bang controller: trip point at envelopes of 0.6, 1.4 and 2.2 V
 .include ../circuit/bias.sp
 .include ../circuit/bangbang.sp
 .include board.sp
@@ -23,14 +23,15 @@ Xen en en_pad package_pin
 Vbb_en bb_en_source 0 {vdd}
 Rbb_en bb_en_source bb_en_pad 50
 Xbb_en bb_en bb_en_pad package_pin
-* each level held while the output falls 35 to 125 mV below it at 50 mV/us, then rises at twice that
-Venv env_source 0 pwl(0n 0.8 2800n 0.8 2900n 1.5 5700n 1.5 5800n 2.1 8620n 2.1)
+Venv env_source 0 pwl(0n 0.6 1080n 0.6 1100n 1.4 2180n 1.4 2200n 2.2 3300n 2.2)
 Renv env_source env_pad 50
 Xenv env env_pad package_pin
 
-* The output capacitor is stiff over these ramps, so a source stands in for it.
-Vout out 0 pwl(0n 0.765 100n 0.765 1900n 0.675 2800n 0.765 2900n 1.465 3000n 1.465
-+ 4800n 1.375 5700n 1.465 5800n 2.065 5900n 2.065 7700n 1.975 8600n 2.065)
+* The output capacitor is stiff over these ramps, so a source stands in for it. At each level the
+* output sits at the envelope, which turns the array off, then falls from 25 to 125 mV below it
+* at 100 mV/us.
+Vout out 0 pwl(0n 0.6 40n 0.6 60n 0.575 1060n 0.475 1080n 0.6 1100n 1.4 1140n 1.4
++ 1160n 1.375 2160n 1.275 2180n 1.4 2200n 2.2 2240n 2.2 2260n 2.175 3260n 2.075 3300n 2.075)
 Xfb fb out package_pin
 Xbb bb_pin out package_pin
 Vsense bb bb_pin 0
@@ -49,32 +50,22 @@ Cpad_fb fb vssa 1p
 Cpad_en en vssa 1p
 Cpad_bb_en bb_en vssa 1p
 
-* Steps of at most 1 ns and 1 fF on every node help the Schmitt trigger's snap converge.
 .option cshunt=1e-15
-.tran 20n 8620n 0 1n
+.tran 20n 3300n 0 1n
 .control
+save v(env) v(fb) i(vsense) v(xbangbang.env_input)
 run
 let offset = (v(env) - v(fb)) * 1000
-meas tran on_at1 when i(vsense)=40m rise=1 > /dev/null
-meas tran off_at1 when i(vsense)=40m fall=1 > /dev/null
+meas tran on_at1 when i(vsense)=40m rise=1 from=40n to=1080n > /dev/null
+meas tran on_at2 when i(vsense)=40m rise=1 from=1140n to=2180n > /dev/null
+meas tran on_at3 when i(vsense)=40m rise=1 from=2240n to=3300n > /dev/null
 meas tran on1 find offset at=on_at1 > /dev/null
-meas tran off1 find offset at=off_at1 > /dev/null
-meas tran on_at2 when i(vsense)=40m rise=2 > /dev/null
-meas tran off_at2 when i(vsense)=40m fall=2 > /dev/null
 meas tran on2 find offset at=on_at2 > /dev/null
-meas tran off2 find offset at=off_at2 > /dev/null
-meas tran on_at3 when i(vsense)=40m rise=3 > /dev/null
-meas tran off_at3 when i(vsense)=40m fall=3 > /dev/null
 meas tran on3 find offset at=on_at3 > /dev/null
-meas tran off3 find offset at=off_at3 > /dev/null
+meas tran sink_drain find v(xbangbang.env_input) at=on_at1 > /dev/null
 echo "offset_mv = $&on1"
 echo "offset_mv = $&on2"
 echo "offset_mv = $&on3"
-let hysteresis1 = on1 - off1
-echo "hysteresis_mv = $&hysteresis1"
-let hysteresis2 = on2 - off2
-echo "hysteresis_mv = $&hysteresis2"
-let hysteresis3 = on3 - off3
-echo "hysteresis_mv = $&hysteresis3"
+echo "sink_drain_v = $&sink_drain"
 .endc
 .end

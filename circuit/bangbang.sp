@@ -22,8 +22,8 @@ XM_HYSTERESIS_SWITCH env_mid on hysteresis VSSA sg13_hv_nmos w=2u l=0.45u ng=1 a
 * offset current
 XM_OFFSET_DIODE IOFS IOFS VDDA VDDA sg13_hv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 10 uA in
 XM_OFFSET_MIRROR offset_ref IOFS VDDA VDDA sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2 uA, 0.5 % matching
-XM_OFFSET_REF offset_ref offset_ref VSSA VSSA sg13_hv_nmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA, 0.6 % matching
-XM_OFFSET_SINK env_input offset_ref VSSA VSSA sg13_hv_nmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA, saturated down to 0.35 V
+XM_OFFSET_REF offset_ref offset_ref VSSA VSSA sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 2 uA at 0.64 V, 0.9 % matching with the mirror
+XM_OFFSET_SINK env_input offset_ref VSSA VSSA sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ saturated down to 0.2 V, below the 0.26 V at a 0.6 V envelope
 
 * comparator bias
 XM_BIAS_DIODE IBIAS IBIAS VDDA VDDA sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA in
