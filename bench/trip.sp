@@ -50,7 +50,11 @@ Cpad_fb fb vssa 1p
 Cpad_en en vssa 1p
 Cpad_bb_en bb_en vssa 1p
 
-.option cshunt=1e-15
+* A Newton iteration that crosses a whole decision of the comparator in one 1 ns step can run
+* to NaN, and ngspice retries the kit's devices from that NaN at every smaller step until the step
+* is too small. A truncation-error tolerance of 3, not the project's 20, makes the step follow
+* each decision in pieces of 0.3 V or less.
+.option cshunt=1e-15 trtol=3
 .tran 20n 3300n 0 1n
 .control
 save v(env) v(fb) i(vsense) v(xbangbang.env_input)
