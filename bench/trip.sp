@@ -56,9 +56,11 @@ Cpad_fb fb vssa 1p
 Cpad_en en vssa 1p
 Cpad_bb_en bb_en vssa 1p
 
-* 1 fF on every node, steps of at most 1 ns
+* A Newton iteration that crosses a whole decision of the comparator in one long step can run to
+* NaN, and ngspice then retries the kit's devices from that NaN until the step is too small.
+* Steps of at most 0.7 ns keep each decision in several pieces.
 .option cshunt=1e-15
-.tran 20n 3390n 0 1n
+.tran 20n 3390n 0 0.7n
 .control
 save v(env) v(fb) v(vdda) v(xbangbang.on) v(xbangbang.env_input)
 run

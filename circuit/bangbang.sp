@@ -44,14 +44,11 @@ XM_SECOND_FB decision_b first_fb second_tail second_tail sg13_hv_pmos w=8u l=0.5
 XM_SECOND_DIODE second_fold second_fold VSSA VSSA sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.8 V, below the pair's drain limit
 XM_SECOND_MIRROR decision_b second_fold VSSA VSSA sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.8 V, below the pair's drain limit
 XM_THIRD third decision_b VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switches at 0.75 V, inside the second stage's swing
-* Slow envelopes move the third stage slowly through the inverter's threshold. A Schmitt
-* trigger turns that into one clean edge, without a long crowbar current on VDDA.
-XM_SCHMITT_P1 schmitt_p third VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum
-XM_SCHMITT_P2 sharp third schmitt_p VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum
-XM_SCHMITT_P3 schmitt_p sharp VSSA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 V of hysteresis on a 3 V swing
-XM_SCHMITT_N1 schmitt_n third VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XM_SCHMITT_N2 sharp third schmitt_n VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XM_SCHMITT_N3 schmitt_n sharp VDDA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 V of hysteresis on a 3 V swing
+* A plain inverter follows the third stage. The hysteresis switch already turns a slow crossing
+* into one clean edge, and a Schmitt trigger here snapped in about 0.1 ns, which made the trip
+* deck's Newton iterations run to NaN at steps of 0.5 to 1 ns.
+XM_INVERTER_P sharp third VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ minimum
+XM_INVERTER_N sharp third VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 XM_DECISION_P on sharp VDDA VDDA sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the NAND and the hysteresis switch
 XM_DECISION_N on sharp VSSA VSSA sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the NAND and the hysteresis switch
 * The 10 ohm damps the bond wires' resonance with the decoupling, which otherwise rings at 1 GHz.
@@ -108,8 +105,6 @@ Xunit_e4 VBP drive BB VDDP bangbang_unit
 Xunit_e5 VBP drive BB VDDP bangbang_unit
 
 * wire loads
-* With only their junctions on these nets, the Schmitt trigger's snap stopped more of the
-* trip deck's mismatch runs with 'timestep too small'.
 XW_THIRD third VSSA cparasitic c=5f
 XW_SHARP sharp VSSA cparasitic c=5f
 XW_ON on VSSA cparasitic c=10f
