@@ -188,3 +188,21 @@ def test_window_outside_the_run_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(measure.MeasureError):
         measure.average(time, np.ones_like(time), 0.5e-6, 2e-6)
+
+
+def test_final_value_of_rising_and_falling_tails():
+    time = np.linspace(0, 2e-6, 20001)
+    for sign in (1, -1):
+        # A tail of 100 mV and 500 ns: the last two 100 ns windows differ by 0.45 mV and 2.0 mV of tail remain.
+        value = 1.0 - sign * 0.1 * np.exp(-time / 500e-9)
+        assert measure.final_value(time, value, 2e-6, 100e-9, 1e-3, 4e-3) == pytest.approx(1.0, abs=5e-6)
+        with pytest.raises(measure.MeasureError, match="tail remain"):
+            measure.final_value(time, value, 2e-6, 100e-9, 1e-3, 1e-3)
+        with pytest.raises(measure.MeasureError, match="windows"):
+            measure.final_value(time, value, 2e-6, 100e-9, 0.3e-3, 4e-3)
+
+
+def test_final_value_of_a_flat_end_with_ringing():
+    time = np.linspace(0, 1e-6, 100001)
+    value = 1.2 + 0.0002 * np.sin(2 * np.pi * 3.4e6 * time)
+    assert measure.final_value(time, value, 1e-6, 100e-9, 1e-3, 4e-3) == pytest.approx(1.2, abs=0.2e-3)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from .rawfiles import write_binary
 
@@ -70,3 +71,63 @@ def test_window_outside_the_run_fails(tmp_path):
     done = post(tmp_path)
     assert done.returncode != 0
     assert "window" in done.stderr
+
+
+def tail_response(data, time):
+    """The step's output and its average over the 20 ns period that ends at each time (exact for t - 20 ns >= step)."""
+    low, high, at = data["envelope_low"], data["envelope_high"], data["step_at"]
+    parts = [(high - low - data["tail_v"], data["fast_s"]), (data["tail_v"], data["tail_s"])]
+    elapsed = np.maximum(time - at, 0.0)
+    output = high - sum(size * np.exp(-elapsed / tau) for size, tau in parts)
+    output = np.where(time < at, low, output)
+    averaged = high - sum(size * np.exp(-elapsed / tau) * tau / 20e-9 * (math.exp(20e-9 / tau) - 1) for size, tau in parts)
+    return output, averaged
+
+
+def stability_folder(folder, data, after):
+    stop = data["step_at"] + after
+    time = np.linspace(0, stop, int(round(stop / 0.05e-9)) + 1)
+    output, _ = tail_response(data, time)
+    phase = (time / 20e-9) % 1.0
+    output = output + data["ripple_v"] * (np.where(phase < 0.5, phase * 2, 2 - phase * 2) - 0.5)
+    flat = np.ones_like(time)
+    write_binary(folder / "stability.raw", {
+        "time": time, "v(out)": output, "v(env)": data["envelope_high"] * flat, "v(lx)": 1.65 * flat,
+        "v(vddp)": 3.3 * flat, "v(vssp)": 0 * flat, "v(xchip.gp)": 3.3 * flat, "v(xchip.gn)": 0 * flat})
+    (folder / "run.sp").write_text(f"* stability\n.param envelope_low={data['envelope_low']} "
+                                   f"envelope_high={data['envelope_high']} step_at={data['step_at']} "
+                                   f"measure_stop={stop}\n")
+    return stop
+
+
+def test_settling_with_a_slow_tail(tmp_path):
+    data = json.loads((CASES / "settling_tail.json").read_text())
+    stop = stability_folder(tmp_path, data, data["after_s"])
+    done = post(tmp_path, "stability")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+
+    # The sliding average of an exponential tail is an exponential of the same time constant, so the settled level
+    # is 1.9 V and the figure is the last exit from 1 % of the step around it, near 690 ns.
+    band = 0.01 * (data["envelope_high"] - data["envelope_low"])
+    crossing = brentq(lambda t: tail_response(data, np.array([t]))[1][0] - (data["envelope_high"] - band),
+                      data["step_at"] + 30e-9, stop)
+    assert found["settle_ns"] == pytest.approx(1e9 * (crossing - data["step_at"]), abs=2.0)
+    assert found["settle_ns"] > data["settling_fast_ns"]
+
+
+def test_settling_in_a_short_run_fails(tmp_path):
+    data = json.loads((CASES / "settling_tail.json").read_text())
+    stability_folder(tmp_path, data, data["short_after_s"])
+    done = post(tmp_path, "stability")
+    assert done.returncode != 0
+    assert "after the step" in done.stderr
+    assert done.stdout == ""
+
+
+def test_settling_still_moving_at_the_end_fails(tmp_path):
+    data = json.loads((CASES / "settling_tail.json").read_text()) | {"tail_v": 0.1, "tail_s": 2e-6}
+    stability_folder(tmp_path, data, data["after_s"])
+    done = post(tmp_path, "stability")
+    assert done.returncode != 0
+    assert "not settled" in done.stderr

@@ -114,6 +114,25 @@ def settling_time(time, value, final, band, start, stop=None):
     return float(moment - start)
 
 
+def final_value(time, value, stop, window, tolerance, most_rest):
+    """The level that a settling tail approaches, from the means of the last three windows before stop. It fails
+    unless the last two agree within tolerance. Where the two differences shrink by one ratio, as an exponential
+    tail's do, the rest of the tail is added, and it must not exceed most_rest."""
+    first, middle, last = (average(time, value, stop - count * window, stop - (count - 1) * window) for count in (3, 2, 1))
+    if abs(last - middle) > tolerance:
+        raise MeasureError(f"not settled at the end of the run: the last two windows of {window * 1e9:.4g} ns differ "
+                           f"by {abs(last - middle) * 1e3:.4g} mV, more than {tolerance * 1e3:.4g} mV")
+    early, late = middle - first, last - middle
+    if early * late <= 0 or abs(late) >= abs(early):
+        return last
+    ratio = late / early
+    rest = late * ratio / (1 - ratio)
+    if abs(rest) > most_rest:
+        raise MeasureError(f"not settled at the end of the run: {abs(rest) * 1e3:.4g} mV of tail remain, more than "
+                           f"{most_rest * 1e3:.4g} mV")
+    return last + rest
+
+
 def peak_to_peak(time, value, start=None, stop=None):
     time, value, start, stop = _window(time, value, start, stop)
     inside = value[(time >= start) & (time <= stop)]

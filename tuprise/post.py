@@ -121,15 +121,26 @@ def step(run):
     return figures | switch_stress(run, at, stop)
 
 
+# The settled level comes from the run's last 300 ns, whose last two 100 ns must agree within a quarter of the
+# settling band, with what is left of an exponential tail added. The run keeps 1.4 us after the step. A slow tail
+# then cannot set its own reference (R24).
+SETTLED_AFTER = 1.4e-6
+SETTLED_WINDOW = 100e-9
+
+
 def stability(run):
     at, stop = run.parameter("step_at"), run.parameter("measure_stop")
-    high = run.parameter("envelope_high")
+    low, high = run.parameter("envelope_low"), run.parameter("envelope_high")
+    if stop - at < SETTLED_AFTER - 1e-12:
+        raise measure.MeasureError(f"the run keeps {(stop - at) * 1e6:.4g} us after the step, less than "
+                                   f"{SETTLED_AFTER * 1e6:.4g} us")
+    band = 0.01 * abs(high - low)
     time, averaged = measure.sliding_average(run.time, run["v(out)"], PERIOD, PERIOD, stop)
     before = averaged[(time > at - 100e-9) & (time <= at)].mean()
-    final = averaged[time >= stop - 200e-9].mean()
+    final = measure.final_value(time, averaged, stop, SETTLED_WINDOW, band / 4, band)
     figures = {
         "overshoot_pct": measure.overshoot(time, averaged, before, final, at, stop),
-        "settle_ns": 1e9 * measure.settling_time(time, averaged, final, 0.01 * abs(final - before), at, stop),
+        "settle_ns": 1e9 * measure.settling_time(time, averaged, final, band, at, stop),
         "final_error_mv": 1e3 * (final - high),
     }
     return figures | switch_stress(run, at, stop)
