@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/tuprise.toml
+CONFIGS = $(CONFIG)
 
 .PHONY: test unit signoff step model plots figures
 
@@ -10,10 +11,18 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Each sign-off run is timed with its children by GNU time, and the total is printed in CPU-minutes. It gates
+# nothing, because CPU seconds follow the machine, but an unread timing fails.
 signoff:
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	@mkdir -p build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    /usr/bin/time -f "%U %S" -o build/cpu_$$(basename $$config .toml).txt $(SIGNOFF) run $$config || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== CPU seconds for each simulated microsecond"; $(PYTHON) -m tuprise.cpu build/signoff/tuprise/spec || status=1; \
+	echo "== CPU-minutes of the sign-off runs, children included"; \
+	$(PYTHON) -m tuprise.cpu --minutes $(foreach config,$(CONFIGS),build/cpu_$(basename $(notdir $(config))).txt) || status=1; \
 	exit $$status
 
 # The headline 0.6 to 2.2 V step at the typical corner.

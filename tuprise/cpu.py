@@ -32,8 +32,30 @@ def runs(folder):
             yield log.parent.parent.name, log.parent.name, float(seconds[-1]), stop, bool(stopped)
 
 
+def minutes(paths):
+    """(name, CPU-minutes) of each file that GNU time wrote with the format '%U %S'."""
+    for path in paths:
+        path = Path(path)
+        words = path.read_text().split()[-2:] if path.exists() else []
+        try:
+            user, system = (float(word) for word in words)
+        except ValueError:
+            raise ValueError(f"{path}: no user and system seconds in it") from None
+        yield path.stem.removeprefix("cpu_"), (user + system) / 60
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--minutes"]:
+        try:
+            found = list(minutes(argv[1:]))
+        except ValueError as error:
+            print(error, file=sys.stderr)
+            return 1
+        for name, value in found:
+            print(f"{name:<12}{value:>8.1f}")
+        print(f"{'total':<12}{sum(value for _, value in found):>8.1f}")
+        return 0 if found else 1
     folder = argv[0] if argv else "build/signoff/tuprise/spec"
     found = list(runs(folder))
     if not found:
