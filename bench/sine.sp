@@ -2,7 +2,9 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope_low=0.8 envelope_high=2.2 sine_at=0.25u measure_start=1.25u measure_stop=2.25u
+.param envelope_low=0.8 envelope_high=2.2 sine_at=0.1u measure_start=1.1u measure_stop=2.1u
+.param start_envelope={envelope_low}
+.include settled.sp
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0
@@ -10,15 +12,12 @@ Vpower SUPPLY SUPPLY_POWER 0
 Venv ENV_SOURCE 0 sin({(envelope_low+envelope_high)/2} {(envelope_high-envelope_low)/2} 1meg {sine_at} 0 -90)
 Vclk CLK_SOURCE 0 pulse(0 {vdd} 2n 0.5n 0.5n 9.5n 20n)
 Ven EN_SOURCE 0 {vdd}
-Vbb_en BB_EN_SOURCE 0 0
+* the product's normal mode, with the bang-bang source enabled
+Vbb_en BB_EN_SOURCE 0 {vdd}
 
 Xchip VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB modulator
 Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 + SUPPLY_CONTROL SUPPLY_POWER ENV_SOURCE CLK_SOURCE EN_SOURCE BB_EN_SOURCE OUT board
-
-* Settled output, and the inductor current from the voltage across its series resistance.
-* Both switch requests are held low in the operating point, so that no switch fights the held switch node.
-.ic v(OUT)=0.8 v(Xboard.lx_pad)=0.808 v(LX)=0.808 v(Xchip.pon)=0 v(Xchip.non)=0 v(Xchip.vc)=0.25
 
 .tran 0.05n {measure_stop} 0 0.15n
 .control

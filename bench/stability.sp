@@ -2,7 +2,10 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope_low=1.4 envelope_high=1.9 step_at=0.5u measure_stop=1.8u
+* The run keeps 1.4 us after the step, because the settled level comes from its end.
+.param envelope_low=1.4 envelope_high=1.9 step_at=0.2u measure_stop=1.6u
+.param start_envelope={envelope_low}
+.include settled.sp
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0
@@ -15,10 +18,6 @@ Vbb_en BB_EN_SOURCE 0 0
 Xchip VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB modulator
 Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 + SUPPLY_CONTROL SUPPLY_POWER ENV_SOURCE CLK_SOURCE EN_SOURCE BB_EN_SOURCE OUT board
-
-* Settled output, and the inductor current from the voltage across its series resistance.
-* Both switch requests are held low in the operating point, so that no switch fights the held switch node.
-.ic v(OUT)=1.4 v(Xboard.lx_pad)=1.414 v(LX)=1.414 v(Xchip.pon)=0 v(Xchip.non)=0 v(Xchip.vc)=0.25
 
 .tran 0.05n {measure_stop} 0 0.15n
 .control

@@ -2,7 +2,9 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope=1.65 measure_start=0.4u measure_stop=0.9u
+.param envelope=1.65 measure_start=0.2u measure_stop=0.5u
+.param start_envelope={envelope}
+.include settled.sp
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0
@@ -15,10 +17,6 @@ Vbb_en BB_EN_SOURCE 0 0
 Xchip VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB modulator
 Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 + SUPPLY_CONTROL SUPPLY_POWER ENV_SOURCE CLK_SOURCE EN_SOURCE BB_EN_SOURCE OUT board
-
-* Settled output, and the inductor current from the voltage across its series resistance.
-* Both switch requests are held low in the operating point, so that no switch fights the held switch node.
-.ic v(OUT)=1.65 v(Xboard.lx_pad)=1.665 v(LX)=1.665 v(Xchip.pon)=0 v(Xchip.non)=0 v(Xchip.vc)=0.25
 
 .tran 0.05n {measure_stop} 0 0.15n
 .control

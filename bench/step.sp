@@ -2,7 +2,10 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope_low=0.6 envelope_high=2.2 step_at=0.4u fall_at=0.8u second_step_at=1.2u measure_stop=1.6u
+* Each plateau lasts 0.6 us, so that its last 150 ns give the settled error and ripple at 0.6 and 2.2 V.
+.param envelope_low=0.6 envelope_high=2.2 step_at=0.3u fall_at=0.9u second_step_at=1.5u measure_stop=1.9u
+.param start_envelope={envelope_low}
+.include settled.sp
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0
@@ -11,16 +14,12 @@ Venv ENV_SOURCE 0 pwl(0 {envelope_low} {step_at} {envelope_low} {step_at+20n} {e
 + {fall_at} {envelope_high} {fall_at+20n} {envelope_low} {second_step_at} {envelope_low} {second_step_at+20n} {envelope_high})
 Vclk CLK_SOURCE 0 pulse(0 {vdd} 2n 0.5n 0.5n 9.5n 20n)
 Ven EN_SOURCE 0 {vdd}
-* BB_EN falls while the output sits low, so the second step shows the buck alone.
-Vbb_en BB_EN_SOURCE 0 pwl(0 {vdd} {fall_at+0.2u} {vdd} {fall_at+0.2u+1n} 0)
+* BB_EN falls just before the second step, so that it shows the buck alone.
+Vbb_en BB_EN_SOURCE 0 pwl(0 {vdd} {second_step_at-5n} {vdd} {second_step_at-4n} 0)
 
 Xchip VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB modulator
 Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 + SUPPLY_CONTROL SUPPLY_POWER ENV_SOURCE CLK_SOURCE EN_SOURCE BB_EN_SOURCE OUT board
-
-* Settled output, and the inductor current from the voltage across its series resistance.
-* Both switch requests are held low in the operating point, so that no switch fights the held switch node.
-.ic v(OUT)=0.6 v(Xboard.lx_pad)=0.606 v(LX)=0.606 v(Xchip.pon)=0 v(Xchip.non)=0 v(Xchip.vc)=0.25
 
 .tran 0.05n {measure_stop} 0 0.15n
 .control

@@ -10,13 +10,8 @@ XRBOTTOM FF VSSA VSSA rppd w=1u l=159.8u b=0
 XCLEAD ENV FF cap_cmim w=29.2u l=29.2u
 
 * output high-pass, 9.6 ns
+* RD returns to VSSA and the comparator's 55 uA sets FD at 0.55 V. A divider reference here took the charge that a
+* large output step pushes through XCD and gave it back over 100 ns, which the integrator then had to undo.
 XCD FB FD cap_cmim w=25.3u l=25.3u
-XRD FD REFERENCE VSSA rppd w=1u l=38.2u b=0
-
-* reference, a sixth of VDDA
-XRA VDDA REFERENCE VSSA rppd w=1u l=192u b=0
-XRB REFERENCE VSSA VSSA rppd w=1u l=38.2u b=0
-* holds the high-pass return quiet up to the crossover
-XCREF1 REFERENCE VSSA cap_cmim w=57.7u l=57.7u
-XCREF2 REFERENCE VSSA cap_cmim w=57.7u l=57.7u
+XRD FD VSSA VSSA rppd w=1u l=38.2u b=0
 .ends feedforward

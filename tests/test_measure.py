@@ -206,3 +206,37 @@ def test_final_value_of_a_flat_end_with_ringing():
     time = np.linspace(0, 1e-6, 100001)
     value = 1.2 + 0.0002 * np.sin(2 * np.pi * 3.4e6 * time)
     assert measure.final_value(time, value, 1e-6, 100e-9, 1e-3, 4e-3) == pytest.approx(1.2, abs=0.2e-3)
+
+
+def pulses(duties, period=20e-9, rise_at=5e-9, high=3.3):
+    """A switch node that rises rise_at into each period and stays high for that period's duty, into the next
+    period where the duty asks for it."""
+    time = np.arange(0, period * len(duties), 0.01e-9)
+    on = np.zeros(len(time), dtype=bool)
+    for index, duty in enumerate(duties):
+        begin = index * period + rise_at
+        on |= (time >= begin) & (time < begin + duty * period)
+    return time, np.where(on, high, 0.0)
+
+
+def test_duty_cycles_of_an_alternating_switch_node_in_both_orders():
+    for first, second in ((0.2, 0.45), (0.45, 0.2)):
+        time, lx = pulses([first, second] * 6)
+        duties = measure.duty_cycles(time, lx, 1.65, 20e-9, 0.0, time[-1])
+        assert len(duties) == 11
+        assert duties[0] == pytest.approx(first, abs=2e-3)
+        assert duties[1] == pytest.approx(second, abs=2e-3)
+        assert measure.alternation(duties) == pytest.approx(0.25, abs=2e-3)
+
+
+def test_duty_cycles_of_a_steady_high_duty():
+    time, lx = pulses([0.85] * 8)
+    duties = measure.duty_cycles(time, lx, 1.65, 20e-9, 0.0, time[-1])
+    assert np.allclose(duties, 0.85, atol=2e-3)
+    assert measure.alternation(duties) < 1e-3
+
+
+def test_duty_cycles_need_two_periods():
+    time, lx = pulses([0.5, 0.5])
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycles(time, lx, 1.65, 20e-9, 0.0, time[-1])

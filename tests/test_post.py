@@ -131,3 +131,53 @@ def test_settling_still_moving_at_the_end_fails(tmp_path):
     done = post(tmp_path, "stability")
     assert done.returncode != 0
     assert "not settled" in done.stderr
+
+
+def step_folder(folder, data):
+    stop = data["measure_stop"]
+    time = np.linspace(0, stop, int(round(stop / 0.02e-9)) + 1)
+    period = 20e-9
+    phase = (time / period) % 1.0
+    triangle = np.where(phase < 0.5, phase * 2, 2 - phase * 2) - 0.5
+    low, high = data["envelope_low"], data["envelope_high"]
+    at, fall, again = data["step_at"], data["fall_at"], data["second_step_at"]
+    is_high = ((time >= at) & (time < fall)) | (time >= again)
+    # The output moves from one level to the other over 30 ns after each envelope edge.
+    level = np.interp(time, [0, at, at + 30e-9, fall, fall + 30e-9, again, again + 30e-9, stop],
+                      [low, low, high, high, low, low, high, high])
+    offset = np.where(is_high, -data["high_error_mv"], data["low_error_mv"]) * 1e-3
+    ripple = np.where(is_high, data["high_ripple_mv"], data["low_ripple_mv"]) * 1e-3
+    output = level + offset + ripple * triangle
+    index = (time // period).astype(int)
+    low_duty = np.asarray(data["low_duties"])[index % 2]
+    duty = np.where(is_high, data["high_duty"], low_duty)
+    lx = np.where((phase >= 0.25) & (phase < 0.25 + duty), 3.3, 0.0)
+    bang = np.zeros_like(time)
+    for on, off in data["turn_ons"]:
+        bang[(time >= on) & (time < off)] = 0.1
+    flat = np.ones_like(time)
+    envelope = np.where(is_high, high, low)
+    write_binary(folder / "step.raw", {
+        "time": time, "v(out)": output, "v(env)": envelope, "v(lx)": lx, "v(vddp)": 3.3 * flat, "v(vssp)": 0 * flat,
+        "v(xchip.gp)": 3.3 * flat, "v(xchip.gn)": 0 * flat, "i(l.xboard.xbb.lwire)": bang})
+    names = ("envelope_low", "envelope_high", "step_at", "fall_at", "second_step_at", "measure_stop")
+    (folder / "run.sp").write_text("* step\n.param " + " ".join(f"{name}={data[name]}" for name in names) + "\n")
+
+
+def repeated(text, name):
+    return [float(line.split(" = ")[1]) for line in text.strip().split("\n") if line.startswith(name + " = ")]
+
+
+def test_step_range_and_hand_over(tmp_path):
+    data = json.loads((CASES / "step_run.json").read_text())
+    step_folder(tmp_path, data)
+    done = post(tmp_path, "step")
+    assert done.returncode == 0, done.stderr
+    assert repeated(done.stdout, "range_error_mv") == pytest.approx([data["low_error_mv"], data["high_error_mv"]], abs=0.3)
+    assert repeated(done.stdout, "range_ripple_mv") == pytest.approx([data["low_ripple_mv"], data["high_ripple_mv"]],
+                                                                     abs=0.3)
+    low_alternation, high_alternation = repeated(done.stdout, "range_alternation")
+    assert low_alternation == pytest.approx(0.04, abs=2e-3)
+    assert high_alternation < 2e-3
+    assert repeated(done.stdout, "bang_turn_ons") == [2]
+    assert repeated(done.stdout, "hand_over_turn_ons") == [1]

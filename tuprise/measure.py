@@ -158,6 +158,28 @@ def tracking_error(time, output, envelope, period, start, stop):
     return float(np.abs(averaged_output - averaged_envelope).max())
 
 
+def duty_cycles(time, value, threshold, period, start, stop):
+    """The fraction of each whole period spent above threshold. Periods begin 1 ns before the first rising crossing
+    after start, so that each holds one whole pulse."""
+    first = crossing(time, value, threshold, "rise", start, stop) - 1e-9
+    count = int(np.floor((stop - first) / period + 1e-9))
+    if count < 2:
+        raise MeasureError(f"the window holds fewer than two whole periods of {period:.4g} s after the first pulse")
+    time, value, _, _ = _window(time, value, start, stop)
+    edges = first + period * np.arange(count + 1)
+    fine = np.linspace(edges[0], edges[-1], count * 2000 + 1)
+    above = (np.interp(fine, time, value) > threshold).astype(float)
+    return above[:-1].reshape(count, 2000).mean(axis=1)
+
+
+def alternation(duties):
+    """Mean change of duty from one period to the next; a subharmonic shows as a large one."""
+    duties = np.asarray(duties, dtype=float)
+    if len(duties) < 2:
+        raise MeasureError("alternation needs two periods or more")
+    return float(np.abs(np.diff(duties)).mean())
+
+
 def count_turn_ons(time, value, threshold, start=None, stop=None):
     """How many times the value rises through threshold."""
     time, value, start, stop = _window(time, value, start, stop)

@@ -101,24 +101,45 @@ def _rise(run, time, averaged, at, stop, high):
     return measure.transition_time(time, averaged, before, high, at, stop), before
 
 
+def plateau(run, level, start, stop):
+    """Averaged error, ripple and duty alternation over a settled plateau of the envelope."""
+    output = run["v(out)"]
+    duties = measure.duty_cycles(run.time, run["v(lx)"], run.vdd / 2, PERIOD, start, stop)
+    return (1e3 * abs(measure.average(run.time, output, start, stop) - level),
+            1e3 * measure.peak_to_peak(run.time, output, start, stop),
+            measure.alternation(duties))
+
+
+# The plateaus are read over their last 150 ns, the low one ending 10 ns before BB_EN falls.
+PLATEAU = 150e-9
+
+
 def step(run):
     """The first step has the bang-bang source, the second, after the output has fallen back, has not."""
     at, fall, again, stop = (run.parameter(name) for name in ("step_at", "fall_at", "second_step_at", "measure_stop"))
-    high = run.parameter("envelope_high")
+    low, high = run.parameter("envelope_low"), run.parameter("envelope_high")
     time, averaged = measure.sliding_average(run.time, run["v(out)"], PERIOD, PERIOD, stop)
     bang = run["i(l.xboard.xbb.lwire)"]
     assisted, start = _rise(run, time, averaged, at, fall, high)
     alone, _ = _rise(run, time, averaged, again, stop, high)
+    turn_ons = measure.count_turn_ons(run.time, bang, 0.02, at, fall)
+    if turn_ons < 1:
+        raise measure.MeasureError("the bang-bang array never turned on during the assisted step")
     figures = {
         "rise_ns": 1e9 * assisted,
         "rise_unassisted_ns": 1e9 * alone,
         "assist_ratio": alone / assisted,
         "start_v": start,
-        "bang_turn_ons": measure.count_turn_ons(run.time, bang, 0.02, at, fall),
+        "bang_turn_ons": turn_ons,
+        "hand_over_turn_ons": turn_ons - 1,
         "bang_peak_ma": 1e3 * measure.peak(run.time, bang, at, fall),
-        "bang_peak_disabled_ma": 1e3 * measure.peak(run.time, bang, fall + 0.2e-6, stop),
+        "bang_peak_disabled_ma": 1e3 * measure.peak(run.time, bang, again, stop),
     }
-    return figures | switch_stress(run, at, stop)
+    # Each range figure is printed for the low end and then the high end, and each value is judged.
+    ends = [plateau(run, low, again - 10e-9 - PLATEAU, again - 10e-9), plateau(run, high, fall - PLATEAU, fall)]
+    ranges = [(name, end[index]) for index, name in enumerate(("range_error_mv", "range_ripple_mv", "range_alternation"))
+              for end in ends]
+    return list((figures | switch_stress(run, at, stop)).items()) + ranges
 
 
 # The settled level comes from the run's last 300 ns, whose last two 100 ns must agree within a quarter of the
@@ -188,7 +209,7 @@ def main(argv=None):
     except (raw.RawError, measure.MeasureError) as error:
         print(f"tuprise.post {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in figures.items() if isinstance(figures, dict) else figures:
         print(f"{name} = {value:.6g}")
     rate = cpu_rate(args.folder, run.time[-1] - run.time[0])
     if rate is not None:
