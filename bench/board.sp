@@ -6,7 +6,7 @@ Lwire chip middle 1n
 Rwire middle board 0.1
 .ends package_pin
 
-* Power pins are bonded twice, so each carries two package_pin paths in parallel.
+* Power pins are bonded four times, so each carries four package_pin paths in parallel.
 .subckt board VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 + SUPPLY_CONTROL SUPPLY_POWER ENV_SOURCE CLK_SOURCE EN_SOURCE BB_EN_SOURCE OUT
 
@@ -23,8 +23,12 @@ Xvdda VDDA control package_pin
 Xvssa VSSA 0 package_pin
 Xvddp1 VDDP power package_pin
 Xvddp2 VDDP power package_pin
+Xvddp3 VDDP power package_pin
+Xvddp4 VDDP power package_pin
 Xvssp1 VSSP 0 package_pin
 Xvssp2 VSSP 0 package_pin
+Xvssp3 VSSP 0 package_pin
+Xvssp4 VSSP 0 package_pin
 Xenv ENV env_pad package_pin
 Xclk CLK clk_pad package_pin
 Xiref IREF iref_pad package_pin

@@ -29,8 +29,8 @@ Xdrivers pon non gp gn vddp_drive vssp drivers
 Xswitches gp gn lx vddp vssp power_switches
 vlx lx lx_pin 0
 
-* 200 pF of hv MOS decoupling beside the switches, 240 pF small-signal at 1 GHz
-XCP vssp vddp vssp vssp sg13_hv_nmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u m=280
+* the modulator's 880 pF of hv MOS decoupling beside the switches
+XCP vssp vddp vssp vssp sg13_hv_nmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u m=1000
 
 * Constant-current threshold replicas, 100 nA times W/L, for judging the gates
 irepn vddp vtn 2.2u

@@ -29,9 +29,10 @@ Xswitches GP GN LX VDDP VSSP power_switches
 * bang-bang source
 Xbangbang ENV FB BB EN BB_EN IB_BB IB_OFS VDDA VSSA VDDP VSSP bangbang
 
-* 220 pF of hv MOS decoupling beside the switches, against bond wire bounce.
+* 880 pF of hv MOS decoupling beside the switches. While a dead-time clamp carries the inductor current, the
+* VDDP bond wires keep charging it, so its size sets how far the rail rises at the switches' peak stress.
 * Fingers of 10 um keep it a capacitor up to 1 GHz.
-XDECAP VSSP VDDP VSSP VSSP sg13_hv_nmos w=20u l=10u ng=2 m=250 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XDECAP VSSP VDDP VSSP VSSP sg13_hv_nmos w=20u l=10u ng=2 m=1000 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * wire loads, estimated from a floor plan with the control blocks 300 um from the power stage
 XWENV ENV VSSA cparasitic c=60f
