@@ -5,8 +5,8 @@
 
 * VC at 0.6 and 2.2 V and the ramp's control voltage for each supply, as read on the step deck's plateaus at the
 * four corners (schematic); slow_hot and slow_cold share 3.0 V and take their mean.
-.param settled_vc_low = {vdd < 3.15 ? 0.308 : (vdd > 3.45 ? 0.216 : 0.264)}
-.param settled_vc_high = {vdd < 3.15 ? 0.330 : (vdd > 3.45 ? 0.202 : 0.261)}
+.param settled_vc_low = {vdd < 3.15 ? 0.315 : (vdd > 3.45 ? 0.235 : 0.281)}
+.param settled_vc_high = {vdd < 3.15 ? 0.360 : (vdd > 3.45 ? 0.220 : 0.279)}
 .param settled_vc = {settled_vc_low + (settled_vc_high - settled_vc_low) * (start_envelope - 0.6) / 1.6}
 .param settled_control = {vdd < 3.15 ? 1.0 : (vdd > 3.45 ? 0.895 : 0.945)}
 .param settled_ramp = {vdd / 4.5}

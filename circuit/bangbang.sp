@@ -25,6 +25,17 @@ XM_OFFSET_MIRROR offset_ref IOFS VDDA VDDA sg13_hv_pmos w=8u l=10u ng=1 as=2.72p
 XM_OFFSET_REF offset_ref offset_ref VSSA VSSA sg13_hv_nmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA, 0.6 % matching
 XM_OFFSET_SINK env_input offset_ref VSSA VSSA sg13_hv_nmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA, saturated down to 0.35 V
 
+* hand-over hold-off
+* Each turn-off charges HOLD, which then runs down over about 300 ns. Until it does, 4 uA more flow in the offset
+* resistors while the comparator is off, which lifts the trip point by about 160 mV at the output, so that the dip
+* while the buck takes the load over cannot turn the array on again.
+XM_HOLD_CHARGE hold sharp VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM_HOLD_DISCHARGE hold offset_ref VSSA VSSA sg13_hv_nmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XC_HOLD_TIMER hold VSSA cap_cmim w=12.1u l=12.1u
+XM_HOLD_GATE env_input sharp hold_gate VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM_HOLD_SWITCH hold_gate hold hold_sink VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM_HOLD_SINK hold_sink offset_ref VSSA VSSA sg13_hv_nmos w=12u l=20u ng=2 as=3.72p ad=2.04p ps=25.24u pd=12.68u
+
 * comparator bias
 XM_BIAS_DIODE IBIAS IBIAS VDDA VDDA sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA in
 XM_TAIL tail IBIAS VDDA VDDA sg13_hv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 40 uA

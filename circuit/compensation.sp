@@ -10,8 +10,7 @@ XRBF INN VSSA VSSA rppd w=1u l=384.4u b=0
 XR2F INN C1F VSSA rppd w=1u l=81.6u b=0
 XC1FA C1F VC cap_cmim w=50.7u l=50.7u
 XC1FB C1F VC cap_cmim w=50.7u l=50.7u
-* The pole of R2 and C2 sits near 30 MHz, so that the switching ripple reaches VC attenuated.
-XC2F INN VC cap_cmim w=12.52u l=12.52u
+XC2F INN VC cap_cmim w=7.23u l=7.23u
 
 * envelope side, an exact copy with its feedback to ground
 XR1E ENV INP VSSA rppd w=1u l=384.4u b=0
@@ -21,7 +20,7 @@ XRBE INP VSSA VSSA rppd w=1u l=384.4u b=0
 XR2E INP C1E VSSA rppd w=1u l=81.6u b=0
 XC1EA C1E VSSA cap_cmim w=50.7u l=50.7u
 XC1EB C1E VSSA cap_cmim w=50.7u l=50.7u
-XC2E INP VSSA cap_cmim w=12.52u l=12.52u
+XC2E INP VSSA cap_cmim w=7.23u l=7.23u
 
 * EN low empties both integrators, so the OTA follows INP at ground and VC starts from zero
 XIP ENB EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

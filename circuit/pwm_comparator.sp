@@ -18,8 +18,8 @@ XT1A S1A IBIAS VDDA VDDA sg13_hv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36
 XT1B S1B IBIAS VDDA VDDA sg13_hv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 XT2A S2A IBIAS VDDA VDDA sg13_hv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 XT2B S2B IBIAS VDDA VDDA sg13_hv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-* 55 uA into the high-pass resistor sets FD's level
-XTFD FD IBIAS VDDA VDDA sg13_hv_pmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+* 30 uA into the high-pass resistors sets FD's level
+XTFD FD IBIAS VDDA VDDA sg13_hv_pmos w=12.2u l=1u ng=2 as=4.15p ad=2.32p ps=26.08u pd=13.12u
 
 * ramp pair, VC against RAMP
 XP1A X VC S1A VDDA sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
