@@ -2,7 +2,9 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope=1.65 measure_start=0.2u measure_stop=0.5u
+* The start is settled only as far as a table by supply allows, and slow_hot and slow_cold share 3.0 V, so the
+* window begins 0.4 us in.
+.param envelope=1.65 measure_start=0.4u measure_stop=0.9u
 .param start_envelope={envelope}
 .include settled.sp
 

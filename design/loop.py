@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
 """Averaged model of the Tuprise loop. It places the type-III network, the feedforward and the derivative path,
-and predicts the loop's figures at each corner."""
+and predicts the loop's figures at each corner.
+
+Being averaged over the switching period, it cannot show the switching ripple, the subharmonic and the skipped
+pulses at low duty (R14), the ripple that the derivative path carries into the comparator, the array's turn-ons
+after a step and its hold-off (R15), or the state a whole-loop deck starts from. Its settling and step errors
+come from the linear loop and its clamps alone."""
 
 import argparse
 import dataclasses
@@ -62,9 +67,10 @@ class Design:
     # PWM comparator and its feedforward pair
     ramp_fraction: float = 1 / 4.6  # ramp peak-to-peak over VDDA, held by the ramp's amplitude loop
     pair_ratio: float = 0.543  # feedforward pair over ramp pair transconductance, a resistor ratio
-    divider: float = 0.416  # envelope fraction at the feedforward pair
+    divider: float = 0.40  # envelope fraction at the feedforward pair
     lead: float = 75e-9  # capacitor across the divider's upper resistor, times that resistor
-    derivative: float = 9.61e-9  # output high-pass, cmim times rppd
+    derivative: float = 18.7e-9  # output high-pass, RD times CD and CF
+    derivative_gain: float = 0.667  # CD over CD and CF, the high-pass gain above its corner
     offset: float = 0.3  # pair_ratio times the high-pass reference, where VC sits at zero error
     duty_low: float = 0.0
     duty_high: float = 0.93
@@ -142,7 +148,7 @@ def high_pass(design, corner, s):
 
 def loop_gain(design, corner, frequency):
     s = 2j * math.pi * np.asarray(frequency)
-    path = controller(design, corner, s) + design.pair_ratio * high_pass(design, corner, s)
+    path = controller(design, corner, s) + design.pair_ratio * design.derivative_gain * high_pass(design, corner, s)
     return pwm_gain(design, corner) * plant(design, corner, s) * np.exp(-s * corner.delay) * path
 
 
@@ -270,7 +276,7 @@ class Loop:
                 high_pass_state = high_pass_state * decay_high_pass + output[n] - output[n - 1]
                 lead_state = lead_state * decay_lead + env[n] - env[n - 1]
             feedforward = design.divider * env[n] + (1 - design.divider) * lead_state
-            effective = vc - design.offset + design.pair_ratio * (feedforward - high_pass_state)
+            effective = vc - design.offset + design.pair_ratio * (feedforward - design.derivative_gain * high_pass_state)
             duty = min(max(effective / self.ramp, design.duty_low), design.duty_high)
             duties[n + delay] = duty
             if n < delay:
@@ -431,6 +437,8 @@ def main(argv=None):
     print("network, one side: " + ", ".join(f"{name} {getattr(design, name):.4g}" for name in ("r1", "r2", "r3", "c1", "c2", "c3")))
     corners = [corner for corner in CORNERS if not args.corner or corner.name in args.corner]
     print(table(design, corners))
+    print("not shown, being averaged: switching ripple, subharmonic and skipped pulses, the derivative path's ripple, "
+          "the array's turn-ons after a step and its hold-off, the decks' starting state")
     if args.plots:
         plots(design, args.plots)
     return 0

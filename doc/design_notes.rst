@@ -141,18 +141,87 @@ snaps, though ngspice names VDDA as the node in trouble. With the step at 5 ns, 
 comparator's last three nets and a 1 ns step cap bring it to 1 or 2 of 30, and a plain inverter in place of the
 Schmitt trigger did no better. It is still open and listed.
 
-**Limit cycle of the array and the buck at 2.2 V, open.** After the 0.6 to 2.2 V step the output falls 110 to
-150 mV below the envelope each time the array turns off, because the buck's loop is slow to take up the array's
-100 mA, and the array turns on again every 50 ns. The period-averaged output then sits at the envelope, so the
-integrator sees little mean error and does not take the load over (schematic, signoff run, bench step at tt, 470 to
-800 ns). Nothing is changed yet.
+**Limit cycle of the array and the buck at 2.2 V.** After the 0.6 to 2.2 V step the output fell 110 to 150 mV below
+the envelope each time the array turned off, and the array turned on again every 50 ns. The hold-off and the
+hand-over entries under Loop over its range take it up.
+
+Loop over its range
+-------------------
+
+Figures in this section are from the schematic, in single ngspice runs of the named deck outside CI at the named
+corner, with the circuit of the entry unless it says otherwise.
+
+**Pulses skipped at 0.6 V.** At a 0.6 V envelope the duty alternated 0 and 0.38 at tt (alternation, the mean change
+of duty from one period to the next, 0.37, and 68 mV of ripple). The required on-time is about 3.6 ns, close to the
+shortest pulse that the comparator and drivers pass, and the switching ripple reached the comparator's threshold
+twice over: through the type-III network, whose poles sat at 95 and 136 MHz, and through the derivative path, which
+passes the output's ripple whole above 17 MHz. A skipped pulse then made the next one long. Three times C2 (poles
+at 32 MHz) or a 32 MHz low-pass in front of the comparator stopped it from a settled start (alternation 0.0025),
+but after a 2.2 to 0.6 V fall the loop fell back into skipping at slow_hot, and three times C2 cost the fast_cold
+stability step 26 % of overshoot, against 15 % allowed. Six times C2 stopped the skipping after the fall but
+overshot 37 % at fast_cold, and 2.5 times R3 changed nothing. Fix kept: C2 as it was, and a 0.48 pF capacitor from FD
+to VSSA that keeps a third of the ripple off the derivative path. It overshoots 9.2 % at fast_cold and stops
+skipping after the fall at slow_hot, but at tt the loop still skips for 500 ns after the fall (fall deck, 2.2 to 0.6
+V at 0.1 us). Open, in signoff/pending under ripple_range.
+
+**A slow mode of 400 ns from the derivative path's reference.** The high-pass returned to a divider reference of
+8.3 kohm and 10 pF. A 1.6 V output step pushed 1.5 pC through the high-pass capacitor into it, lifting it by 150 mV,
+and it gave the charge back over 100 ns while the integrator wound up against it. The output then crept over its
+last 10 to 20 mV for about 1 us (settling 779 ns at tt). Returning the high-pass to VSSA with its level set by a
+current gave 231 ns at tt but 22 to 26 % overshoot at fast_cold, since the reference's impedance had added
+derivative gain near the filter's 3.4 MHz resonance. Fix kept: a reference of 5 kohm and 6 pF (35 ns) below a 13
+kohm high-pass resistor, with 30 uA setting FD at 0.55 V.
+
+**Integrator wind-up after large steps, open.** After the 0.6 to 2.2 V step the averaged output stays 36 to 50 mV
+high at the end of a 0.6 us plateau at every corner, and after the fall back it stays 60 to 80 mV low at tt
+(step and fall decks). The integrator takes in the error of the step's rise, where the output cannot follow the
+envelope's 20 ns edge, and gives it back through the loop's slow pole near 300 ns. The averaged model shows the
+same, +53 and -65 mV, 0.23 to 0.38 us after the steps at tt. In the model a wider VC range made it worse, narrower
+clamps helped the rise but overshot the stability step by 24 %, a faster integrator (zero at 3 MHz) cost 13 degrees
+of phase margin for a third less error, and a lag on the envelope side of the network doubled the sine error. It
+stays open under regulation_range.
+
+**The array fired at 0.6 V after each fall.** With BB_EN high, the undershoot after a 2.2 to 0.6 V fall turned the
+array on, and the array and the buck then chased each other with 250 to 330 mV of ripple at every corner. Fix: a
+hold-off in the bang-bang comparator. Each turn-off charges a 0.22 pF capacitor that runs down over about 300 ns, and
+until it has, 4 uA more flow in the offset resistors while the comparator is off, which lifts the trip point about
+160 mV. The fall deck at tt then gave 37 mV of ripple.
+
+**Hand-over.** After the assisted step the array turned on six more times at tt in the landed design. A current
+sunk from the derivative node while the array is on, so that the buck's duty would rise with the array, gave three
+turn-ons; the loop repairs above gave two; the hold-off brought it to none at tt and slow_hot with three times C2.
+With the loop kept, the step deck still counts four at slow_hot, where the buck needs more than the hold-off's
+300 ns to take the load. Open under hand_over.
+
+**Decks that started far from their settled state.** The decks started with VC at 0.25 V and the integrators and
+the ramp's amplitude loop wherever the operating point left them, so the first 300 ns carried 20 to 60 mV of error
+that decayed with the slow pole. Fix: bench/settled.sp starts the integrators at half the envelope, the ramp at its
+peak and VC and the ramp's control voltage from a table by supply. slow_hot and slow_cold share 3.0 V but not VC, so
+the steady deck still starts up to 50 mV off at slow_cold and measures from 0.4 us.
+
+**A settling figure that read its own tail as settled (R24).** The stability figure took its final level from the
+last 200 ns, so a 20 mV, 500 ns tail that truly enters the band near 690 ns read 479 ns. Fix: the level comes from
+the last 300 ns, the last two 100 ns must agree within a quarter of the band, what is left of an exponential tail
+is added, and the deck keeps 1.4 us after the step. The known-answer test with that tail reads 703 ns.
 
 Switch stress
 -------------
 
 **4.35 and 4.30 V across the switches at fast_cold, open.** During the step with the buck alone the inductor carries
 more than 200 mA through the dead time, so the low Schottky clamp drops 0.63 V and the rails bounce by 0.25 V, and the
-PMOS sees 4.35 V. The falling step does the same to the NMOS through the high clamp. The steady deck reaches 4.01 V.
-A first attempt with three times the clamp area and twice the decoupling (440 pF) gave 4.23 and 4.07 V (schematic,
-one ngspice run of the step deck at fast_cold outside CI), still over 4.0 V, so we kept the smaller clamps and the
-220 pF for now.
+PMOS sees 4.35 V. The falling step does the same to the NMOS through the high clamp. Three attempts, each judged on
+the step deck at fast_cold:
+
+1. Three times the clamp area and 440 pF of decoupling: 4.23 and 4.07 V. Not kept.
+2. Four bond pads on VDDP and on VSSP and 880 pF: 4.17 and 4.20 V, with efficiency unchanged at tt (77.8 %). Kept.
+   While a clamp carries the inductor current, the VDDP bond wires keep charging the decoupling, so its size sets how
+   far the rail rises at the moment of peak stress. Four pads alone made it worse (driver bench 4.03 to 4.06 V),
+   because the faster ring peaks nearer the clamp's moment.
+3. The second attempt with three times both clamps: 4.09 and 4.05 V, but 74.1 % efficiency at tt and 36.4 mV of
+   ripple, from the clamps' reverse leakage and their 3 pF on LX. Not kept.
+
+The clamp alone drops 0.64 V at 190 mA and -20 C with today's 1000 cells, 0.40 V with 6000 and 0.35 V with 20000;
+with the second attempt's rails the peak reaches 4.0 V at 45 to 50 mA of inductor current, which the steady deck at
+1.65 V already carries (3.985 V). Ten times the clamp gave 4.04 V at 196 mA on a driver bench loaded to draw the
+step's current. The 4.0 V limit is out of reach at 3.6 V with these devices (driver bench and DC runs of the kit's
+Schottky model, schematic, outside CI).
