@@ -2,7 +2,7 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope=1.65 enable_at=50n measure_stop=2.4u
+.param envelope=1.65 enable_at=50n measure_stop=2.1u
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0
