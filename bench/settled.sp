@@ -4,9 +4,10 @@
 * period. Both switch requests are held low in the operating point, so that no switch fights the held switch node.
 
 * VC at 0.6 and 2.2 V and the ramp's control voltage for each supply, as read on the step deck's plateaus at the
-* four corners (schematic); slow_hot and slow_cold share 3.0 V and take their mean.
-.param settled_vc_low = {vdd < 3.15 ? 0.315 : (vdd > 3.45 ? 0.235 : 0.281)}
-.param settled_vc_high = {vdd < 3.15 ? 0.360 : (vdd > 3.45 ? 0.220 : 0.279)}
+* four corners and corrected by the error the decks' starts then showed (schematic); slow_hot and slow_cold share
+* 3.0 V and take their mean.
+.param settled_vc_low = {vdd < 3.15 ? 0.3075 : (vdd > 3.45 ? 0.225 : 0.272)}
+.param settled_vc_high = {vdd < 3.15 ? 0.3525 : (vdd > 3.45 ? 0.210 : 0.270)}
 .param settled_vc = {settled_vc_low + (settled_vc_high - settled_vc_low) * (start_envelope - 0.6) / 1.6}
 .param settled_control = {vdd < 3.15 ? 1.0 : (vdd > 3.45 ? 0.895 : 0.945)}
 .param settled_ramp = {vdd / 4.5}

@@ -2,8 +2,9 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-* The run keeps 1.4 us after the step, because the settled level comes from its end.
-.param envelope_low=1.4 envelope_high=1.9 step_at=0.2u measure_stop=1.6u
+* The run keeps 1.4 us after the step, because the settled level comes from its end, and 0.6 us before it, so that
+* what is left of the start has died away.
+.param envelope_low=1.4 envelope_high=1.9 step_at=0.6u measure_stop=2.0u
 .param start_envelope={envelope_low}
 .include settled.sp
 
