@@ -1,5 +1,7 @@
 """Figures of the modulator's waveforms."""
 
+import math
+
 import numpy as np
 
 
@@ -125,7 +127,9 @@ def final_value(time, value, stop, window, tolerance, most_rest):
     early, late = middle - first, last - middle
     if early * late <= 0 or abs(late) >= abs(early):
         return last
-    ratio = late / early
+    # Differences of a fraction of a millivolt do not fix the ratio of a tail slower than five windows, so the rest
+    # is taken as that of a tail of five windows at most.
+    ratio = min(late / early, math.exp(-1 / 5))
     rest = late * ratio / (1 - ratio)
     if abs(rest) > most_rest:
         raise MeasureError(f"not settled at the end of the run: {abs(rest) * 1e3:.4g} mV of tail remain, more than "
