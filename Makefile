@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/tuprise.toml
 
-.PHONY: test unit signoff step model plots figures
+.PHONY: test unit signoff step model plots figures layout picture
 
 # The whole check: measurement library tests, then the sign-off run, the open items and the CPU log.
 test: unit signoff
@@ -29,3 +31,14 @@ plots:
 # Datasheet plots of the step and the sine at tt, from the raw files of the last signoff run.
 figures:
 	$(PYTHON) -m tuprise.figures --folder build/signoff/tuprise/spec --corner tt --out doc
+
+# The bang-bang block's GDS, from circuit/bangbang.sp. The old GDS goes first, so that a failed
+# script cannot leave a stale one behind.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/bangbang.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bangbang.py
+	test -s build/layout/bangbang.gds
+
+picture: layout
+	$(KLAYOUT) -zz -r layout/picture.py

@@ -1,0 +1,702 @@
+# Layout of the bang-bang block, drawn from circuit/bangbang.sp with IHP's PCells.
+#
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bangbang.py
+#
+# Every transistor is a comb: even strips down to a lower bus, odd strips up to an upper bus,
+# gates joined by a poly bar under the upper strips. Each terminal rises on Metal2 into the
+# channel above its row, where every net has one Metal3 track. Nets that leave a channel
+# reach a Metal4 trunk in the field on the right.
+
+import os
+import re
+import sys
+
+import pya
+
+SCHEMATIC = "circuit/bangbang.sp"
+OUTPUT = "build/layout/bangbang.gds"
+CELL = "bangbang"
+LIBRARY = "SG13_dev"
+GRID = 0.005
+
+PORTS = ["ENV", "FB", "BB", "EN", "BB_EN", "IBIAS", "IOFS", "VDDA", "VSSA", "VDDP", "VSSP"]
+SUPPLIES = {"VDDA", "VSSA", "VDDP", "VSSP"}
+SUBSTRATE = "VSSA"
+
+# Logic and analog rows, bottom to top above the array. Each inner list is one well (or the
+# substrate), with one bulk net. ("NAME", n) draws n fingers of NAME; the fingers of a name
+# must add up to its ng.
+ROWS = [
+    dict(name="logic", taps="below", groups=[
+        ["XM_SCHMITT_N1", "XM_SCHMITT_N2", "XM_SCHMITT_N3", "XM_DECISION_N", "XM_NAND_N_ON",
+         "XM_NAND_N_EN", "XM_NAND_N_BB_EN", "XM_BUFFER_N", "XM_DRIVER_N", "XM_CANCEL_N",
+         "XM_HYSTERESIS_SWITCH", "XM_THIRD", "XM_SECOND_DIODE", "XM_SECOND_MIRROR"],
+        ["XM_SCHMITT_P1", "XM_SCHMITT_P2", "XM_SCHMITT_P3", "XM_DECISION_P"],
+        ["XM_NAND_P_ON", "XM_NAND_P_EN", "XM_NAND_P_BB_EN", "XM_BUFFER_P", "XM_DRIVER_P",
+         "XM_CANCEL_P", "XM_REPLICA"],
+    ]),
+    dict(name="comparator", taps="below", groups=[
+        ["XM_PAIR_DUMMY_LEFT", ("XM_INPUT_ENV", 2), ("XM_INPUT_FB", 2), ("XM_INPUT_FB", 2),
+         ("XM_INPUT_ENV", 2), ("XM_INPUT_ENV", 2), ("XM_INPUT_FB", 2), ("XM_INPUT_FB", 2),
+         ("XM_INPUT_ENV", 2), "XM_PAIR_DUMMY_RIGHT"],
+        ["XM_SECOND_ENV", "XM_SECOND_FB"],
+        ["XM_OFFSET_REF", "XM_OFFSET_SINK", "XM_REPLICA_REF", "XM_REPLICA_SINK"],
+    ]),
+    dict(name="mirrors", taps="below", groups=[
+        ["XM_OFFSET_DIODE", "XM_OFFSET_MIRROR", "XM_BIAS_DIODE", "XM_REPLICA_FEED", "XM_TAIL",
+         "XM_SECOND_TAIL", "XM_THIRD_LOAD"],
+    ]),
+    dict(name="decouple", taps="both", groups=[["XM_DECOUPLE"]]),
+]
+
+# Resistor lines, bottom to top. A name given twice is drawn as two halves in series, joined
+# at their right ends, so that the four divider resistors share one centroid.
+RESISTOR_LINES = [
+    "XR_ENV_TOP", "XR_FB_TOP", "XR_ENV_BOTTOM", "XR_FB_BOTTOM",
+    "XR_FB_BOTTOM", "XR_ENV_BOTTOM", "XR_FB_TOP", "XR_ENV_TOP",
+    "XR_LOAD_ENV", "XR_LOAD_FB", "XR_LOAD_FB", "XR_LOAD_ENV",
+    "XR_HYSTERESIS", "XR_OFFSET", "XR_DECOUPLE",
+]
+
+ARRAY_ROWS = "abcdef"
+ARRAY_COLUMNS = 6
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# cut: (size, space, lower enclosure, upper enclosure)
+CUTS = {
+    "Via1": (0.19, 0.22, 0.1, 0.1),
+    "Via2": (0.19, 0.22, 0.1, 0.1),
+    "Via3": (0.19, 0.22, 0.1, 0.1),
+    "Via4": (0.19, 0.22, 0.1, 0.1),
+    "TopVia1": (0.42, 0.42, 0.1, 0.61),
+}
+
+STUB = 0.3
+TRACK = {"signal": 0.3, "supply": 0.6}
+TRUNK = {"signal": 0.5, "supply": 2.0}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def microns(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0) * 1e6
+
+
+def spice_length(value):
+    return f"{round(value, 4):g}u"
+
+
+class Device:
+    def __init__(self, name, nodes, model, params):
+        self.name, self.nodes, self.model, self.params = name, nodes, model, params
+
+    @property
+    def width(self):
+        return microns(self.params["w"])
+
+    @property
+    def length(self):
+        return microns(self.params["l"])
+
+    @property
+    def fingers(self):
+        return int(self.params.get("ng", "1"))
+
+    @property
+    def copies(self):
+        return int(self.params.get("m", "1"))
+
+
+def read_schematic(path):
+    lines = []
+    for raw in open(path).read().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    circuits, current = {}, None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = {"ports": [w for w in words[2:] if "=" not in w], "devices": {}}
+            circuits[words[1]] = current
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            current["devices"][words[0]] = Device(words[0], nodes[:-1], nodes[-1], params)
+    return circuits
+
+
+class Canvas:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(CELL)
+        self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.pin = {name: self.layout.layer(*number) for name, number in PINS.items()}
+        self.variants = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.top.shapes(self.layer[layer]).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def label(self, layer, net, x1, y1, x2, y2):
+        self.box(layer, x1, y1, x2, y2)
+        box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+        self.top.shapes(self.pin[layer]).insert(box)
+        self.top.shapes(self.pin[layer]).insert(pya.DText(net, pya.DTrans(box.center() - pya.DPoint(0, 0))))
+
+    def pcell(self, name, params, trans):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, LIBRARY, params)
+            if cell is None:
+                raise RuntimeError(f"PCell {name} of {LIBRARY} not found")
+            self.variants[key] = cell
+        cell = self.variants[key]
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def shapes(self, cell, layer, trans=pya.DTrans()):
+        return [trans * shape.dbbox() for shape in cell.each_shape(self.layer[layer])]
+
+    def cuts(self, cut, x, y, columns=1, rows=1):
+        size, space, lower, upper = CUTS[cut]
+        if columns > 3 and rows > 3:
+            space = max(space, 0.29)
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        x0, y0 = snap(x - width / 2), snap(y - height / 2)
+        for column in range(columns):
+            for row in range(rows):
+                cx, cy = x0 + column * (size + space), y0 + row * (size + space)
+                self.box(cut, cx, cy, cx + size, cy + size)
+        return width, height, lower, upper
+
+    def via(self, cut, x, y, columns=1, rows=1):
+        width, height, lower, upper = self.cuts(cut, x, y, columns, rows)
+        below = METALS[list(CUTS).index(cut)]
+        above = METALS[list(CUTS).index(cut) + 1]
+        self.box(below, x - width / 2 - lower, y - height / 2 - lower, x + width / 2 + lower, y + height / 2 + lower)
+        grow = upper if above != "TopMetal1" else max(upper, (1.64 - width) / 2)
+        self.box(above, x - width / 2 - grow, y - height / 2 - grow, x + width / 2 + grow, y + height / 2 + grow)
+
+    def stack(self, x, y, low, high, columns=1, rows=1):
+        cuts = list(CUTS)
+        for index in range(METALS.index(low), METALS.index(high)):
+            self.via(cuts[index], x, y, columns, rows)
+
+
+class Stub:
+    def __init__(self, net, x, y, layer="Metal1"):
+        self.net, self.x, self.y, self.layer = net, snap(x), snap(y), layer
+
+
+class Comb:
+    """One transistor: even strips to the lower bus, odd strips to the upper bus."""
+
+    def __init__(self, canvas, model, finger, length, fingers, x, y, bus=0.5):
+        kind = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}[model]
+        params = {"w": spice_length(finger * fingers), "l": spice_length(length), "ng": str(fingers)}
+        trans = pya.DTrans(pya.DVector(x, y))
+        cell = canvas.pcell(kind, params, trans)
+        strips = sorted(canvas.shapes(cell, "Metal1", trans), key=lambda b: b.left)
+        gates = sorted(canvas.shapes(cell, "GatPoly", trans), key=lambda b: b.left)
+        activ = pya.DBox()
+        for shape in canvas.shapes(cell, "Activ", trans):
+            activ += shape
+        if len(strips) != fingers + 1 or len(gates) != fingers:
+            raise RuntimeError(f"{kind} {params}: {len(strips)} strips and {len(gates)} gates")
+        self.kind, self.activ, self.strips, self.finger = kind, activ, strips, finger
+        self.x, self.y = x, y
+        top = y + finger
+        lower = strips[0::2]
+        upper = strips[1::2]
+        self.lower_bus = (y - 0.3 - bus, y - 0.3)
+        self.upper_bus = (top + 0.85, top + 0.85 + bus)
+        for strip in lower:
+            canvas.box("Metal1", strip.left, self.lower_bus[1], strip.right, y)
+        for strip in upper:
+            canvas.box("Metal1", strip.left, top, strip.right, self.upper_bus[0])
+        canvas.box("Metal1", lower[0].left, self.lower_bus[0], lower[-1].right, self.lower_bus[1])
+        canvas.box("Metal1", upper[0].left, self.upper_bus[0], upper[-1].right, self.upper_bus[1])
+        self.gate_x = snap(strips[0].center().x)
+        self.gate_y = snap(top + 0.39)
+        canvas.box("GatPoly", self.gate_x - 0.15, top + 0.18, gates[-1].right, top + 0.6)
+        canvas.box("Cont", self.gate_x - 0.08, self.gate_y - 0.08, self.gate_x + 0.08, self.gate_y + 0.08)
+        canvas.box("Metal1", self.gate_x - 0.195, self.gate_y - 0.17, self.gate_x + 0.195, self.gate_y + 0.17)
+        self.lower_x = (lower[0].left, lower[-1].right)
+        self.upper_x = (upper[0].left, upper[-1].right)
+        self.upper_stub_x = snap(upper[-1].center().x)
+        self.top = self.upper_bus[1]
+
+
+def require(condition, message):
+    if not condition:
+        raise RuntimeError(message)
+
+
+class Block:
+    def __init__(self, canvas, circuits):
+        self.canvas = canvas
+        self.devices = circuits[CELL]["devices"]
+        self.unit = circuits["bangbang_unit"]["devices"]
+        self.drawn = set()
+        self.channels = []      # (list of stubs, y of the channel's floor)
+        self.tracks = {}        # net -> list of (y, x1, x2, width)
+        self.trunk_points = {}  # net -> extra (y) points a trunk must reach
+        self.right = 0.0
+
+    def device(self, name):
+        require(name in self.devices, f"{name} is not in subcircuit {CELL}")
+        self.drawn.add(name)
+        return self.devices[name]
+
+    # array
+    def array(self, ox, oy):
+        canvas = self.canvas
+        source, switch = self.unit["XM_SOURCE"], self.unit["XM_SWITCH"]
+        require(source.nodes[2] == "VDDP" and switch.nodes[2] == "MIDDLE", "unexpected unit wiring")
+        instances = {}
+        for name, device in self.devices.items():
+            if device.model == "bangbang_unit":
+                instances[name.split("_")[-1]] = device
+                self.drawn.add(name)
+        source_finger = source.width / source.fingers
+        switch_finger = switch.width / switch.fingers
+        finger = max(source_finger, switch_finger)
+        pitch_s = self.pcell_width(source.model, source_finger, source.length, source.fingers)
+        pitch_w = self.pcell_width(switch.model, switch_finger, switch.length, switch.fingers)
+        x_source, activ_y = 1.6, 1.4
+        x_switch = x_source + pitch_s + 1.0
+        px = snap(x_switch + pitch_w + 0.8)
+        top_bus_top = activ_y + finger + 0.85 + 0.8
+        drive_y = top_bus_top + 0.5
+        vbp_y = top_bus_top + 1.2
+        py = snap(top_bus_top + 1.7)
+        self.array_pitch = (px, py)
+        leaves = {}
+        vdd_stacks = []
+        for r, row in enumerate(ARRAY_ROWS):
+            for c in range(ARRAY_COLUMNS):
+                key = f"{row}{c + 1}"
+                require(key in instances, f"array unit {key} is not in the schematic")
+                unit = instances[key]
+                active = unit.nodes[0] == "VBP"
+                if active:
+                    require(unit.nodes[1] == "drive" and unit.nodes[3] == "BB", f"{unit.name} wiring")
+                else:
+                    require(set(unit.nodes) == {"VDDP"}, f"{unit.name} is neither a unit nor a shorted dummy")
+                x, y = ox + c * px, oy + r * py
+                s = Comb(canvas, source.model, source_finger, source.length, source.fingers,
+                         x + x_source, y + activ_y, bus=0.8)
+                w = Comb(canvas, switch.model, switch_finger, switch.length, switch.fingers,
+                         x + x_switch, y + activ_y, bus=0.8)
+                # lower buses: VDDP to the tap column, and the upper buses share MIDDLE
+                canvas.box("Metal1", x + 0.3, s.lower_bus[0], s.lower_x[1], s.lower_bus[1])
+                canvas.box("Metal1", s.upper_x[0], y + activ_y + finger + 0.85, w.upper_x[1], y + top_bus_top)
+                for comb in (s, w):
+                    for strip in comb.strips[1::2]:
+                        canvas.box("Metal1", strip.left, y + activ_y + comb.finger, strip.right, y + activ_y + finger + 0.85)
+                if active:
+                    canvas.box("Metal2", s.gate_x - 0.15, s.gate_y, s.gate_x + 0.15, y + vbp_y)
+                    canvas.via("Via1", s.gate_x, s.gate_y)
+                    canvas.box("Metal2", w.gate_x - 0.15, w.gate_y, w.gate_x + 0.15, y + drive_y)
+                    canvas.via("Via1", w.gate_x, w.gate_y)
+                    canvas.via("Via2", w.gate_x, y + drive_y)
+                    leaf_x = snap((w.lower_x[0] + w.lower_x[1]) / 2)
+                    leaf_y = snap((w.lower_bus[0] + w.lower_bus[1]) / 2)
+                    for cut in ("Via1", "Via2", "Via3"):
+                        canvas.via(cut, leaf_x, leaf_y, columns=3, rows=2)
+                    leaves[(r, c)] = (leaf_x, leaf_y)
+                else:
+                    canvas.box("Metal1", s.lower_x[1], s.lower_bus[0], w.lower_x[0], s.lower_bus[1])
+                    canvas.box("Metal1", x + 0.3, y + activ_y + finger + 0.85, s.upper_x[0], y + top_bus_top)
+                    for comb in (s, w):
+                        canvas.box("Metal1", comb.gate_x - 0.195, comb.gate_y, comb.gate_x + 0.195,
+                                   y + activ_y + finger + 0.85)
+                for fraction in (0.25, 0.75):
+                    vdd_stacks.append((x + 0.7, y + activ_y + fraction * finger))
+        # tap columns, the last one closing the ring
+        for c in range(ARRAY_COLUMNS + 1):
+            x = ox + c * px
+            self.tap(x + 0.3, oy, x + 1.1, oy + len(ARRAY_ROWS) * py, "n", vertical=True)
+            canvas.box("Metal1", x + 0.3, oy - 1.6, x + 1.1, oy)
+        right = ox + ARRAY_COLUMNS * px
+        top = oy + len(ARRAY_ROWS) * py
+        canvas.box("NWell", ox - 0.4, oy - 0.7, right + 1.8, top + 0.7)
+        canvas.box("ThickGateOx", ox - 0.3, oy - 0.5, right + 1.6, top + 0.5)
+        canvas.label("Metal1", "VDDP", ox + 0.3, oy - 1.6, right + 1.1, oy - 0.6)
+        # VBP and drive rails, one pair for each active row
+        active_rows = sorted({r for r, _ in leaves})
+        active_columns = sorted({c for _, c in leaves})
+        vbp_spine, drive_spine = ox - 2.0, right + 2.2
+        for r in active_rows:
+            y = oy + r * py
+            last = ox + active_columns[-1] * px + x_source + 0.15
+            canvas.box("Metal2", vbp_spine - 0.2, y + vbp_y - 0.2, last + 0.2, y + vbp_y + 0.2)
+            canvas.via("Via2", vbp_spine, y + vbp_y)
+            first = ox + active_columns[0] * px + x_switch
+            canvas.box("Metal3", first - 0.2, y + drive_y - 0.2, drive_spine + 0.2, y + drive_y + 0.2)
+            canvas.via("Via2", drive_spine, y + drive_y)
+        low = oy + active_rows[0] * py
+        canvas.box("Metal3", vbp_spine - 0.2, low + vbp_y - 0.2, vbp_spine + 0.2, top + 1.0)
+        canvas.via("Via2", vbp_spine, top + 1.0)
+        canvas.box("Metal2", drive_spine - 0.15, low + drive_y, drive_spine + 0.15, top + 1.0)
+        self.vbp_spine = vbp_spine
+        stubs = [Stub("VBP", vbp_spine, top + 1.0, "Metal2"), Stub("drive", drive_spine, top + 1.0, "Metal2"),
+                 Stub("VDDP", right + 0.7, top - 0.3)]
+        # BB tree: every leaf sees the same length to the root
+        root_x, root_y = self.tree(leaves)
+        canvas.box("Metal4", root_x - 2.5, oy - 4.0, root_x + 2.5, root_y + 1.5)
+        canvas.label("Metal4", "BB", root_x - 2.5, oy - 4.0, root_x + 2.5, oy - 3.0)
+        self.array_box = pya.DBox(ox - 2.6, oy - 4.0, right + 2.6, top + 1.0)
+        self.hold_caps(ox, oy, right, top, vdd_stacks)
+        return stubs, top + 1.0
+
+    def pcell_width(self, model, finger, length, fingers):
+        kind = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}[model]
+        params = {"w": spice_length(finger * fingers), "l": spice_length(length), "ng": str(fingers)}
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.canvas.variants:
+            self.canvas.variants[key] = self.canvas.layout.create_cell(kind, LIBRARY, params)
+        activ = pya.DBox()
+        for shape in self.canvas.shapes(self.canvas.variants[key], "Activ"):
+            activ += shape
+        return activ.width()
+
+    def tree(self, leaves):
+        canvas = self.canvas
+        rows = sorted({r for r, _ in leaves})
+        columns = sorted({c for _, c in leaves})
+        require(len(rows) == 4 and len(columns) == 4 and len(leaves) == 16, "the tree expects a 4 by 4 array")
+        widths = {4: 1.0, 3: 1.5, 2: 2.0, 1: 3.0}
+
+        def join(x, y, horizontal, vertical):
+            n_x = max(1, int((vertical - 0.2) / 0.41))
+            n_y = max(1, int((horizontal - 0.2) / 0.41))
+            canvas.cuts("Via3", x, y, min(n_x, 3), min(n_y, 3))
+
+        mids = {}
+        for c in columns:
+            for pair in (rows[:2], rows[2:]):
+                (x, y1), (_, y2) = leaves[(pair[0], c)], leaves[(pair[1], c)]
+                canvas.box("Metal4", x - widths[4] / 2, y1 - 0.4, x + widths[4] / 2, y2 + 0.4)
+                mids[(pair[0], c)] = (x, snap((y1 + y2) / 2))
+        halves = {}
+        for pair in (rows[:2], rows[2:]):
+            for cpair in (columns[:2], columns[2:]):
+                (x1, y), (x2, _) = mids[(pair[0], cpair[0])], mids[(pair[0], cpair[1])]
+                canvas.box("Metal3", x1 - widths[4] / 2, y - widths[3] / 2, x2 + widths[4] / 2, y + widths[3] / 2)
+                join(x1, y, widths[3], widths[4])
+                join(x2, y, widths[3], widths[4])
+                halves[(pair[0], cpair[0])] = (snap((x1 + x2) / 2), y)
+        quarters = []
+        for cpair in (columns[:2], columns[2:]):
+            (x, y1), (_, y2) = halves[(rows[0], cpair[0])], halves[(rows[2], cpair[0])]
+            canvas.box("Metal4", x - widths[2] / 2, y1 - widths[3] / 2, x + widths[2] / 2, y2 + widths[3] / 2)
+            join(x, y1, widths[3], widths[2])
+            join(x, y2, widths[3], widths[2])
+            quarters.append((x, snap((y1 + y2) / 2)))
+        (x1, y), (x2, _) = quarters
+        canvas.box("Metal3", x1 - widths[2] / 2, y - widths[1] / 2, x2 + widths[2] / 2, y + widths[1] / 2)
+        join(x1, y, widths[1], widths[2])
+        join(x2, y, widths[1], widths[2])
+        root = (snap((x1 + x2) / 2), y)
+        join(root[0], y, widths[1], 5.0)
+        return root
+
+    def hold_caps(self, ox, oy, right, top, vdd_stacks):
+        canvas = self.canvas
+        cap = self.device("XC_HOLD")
+        require(cap.nodes == ["VBP", "VDDP"], "XC_HOLD must sit between VBP and VDDP")
+        w, l, count = cap.width, cap.length, cap.copies
+        side = int(round(count ** 0.5))
+        require(side * side == count, "XC_HOLD's m must be a square")
+        gap = 2.0
+        span_x, span_y = side * w + (side - 1) * gap, side * l + (side - 1) * gap
+        x0 = snap((ox + right) / 2 - span_x / 2)
+        y0 = snap((oy + top) / 2 - span_y / 2)
+        plates = []
+        for i in range(side):
+            for j in range(side):
+                x, y = x0 + i * (w + gap), y0 + j * (l + gap)
+                canvas.pcell("cmim", {"w": spice_length(w), "l": spice_length(l)}, pya.DTrans(pya.DVector(x, y)))
+                plates.append(pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6))
+                # bridges reach over the plates' first rows of Vmim
+                if i + 1 < side:
+                    canvas.box("TopMetal1", x + w - 2.0, y + l / 2 - 5, x + w + gap + 2.0, y + l / 2 + 5)
+                if j + 1 < side and i == 0:
+                    canvas.box("TopMetal1", x + w / 2 - 5, y + l - 2.0, x + w / 2 + 5, y + l + gap + 2.0)
+        middle = y0 + (side // 2) * (l + gap) + l / 2
+        canvas.box("TopMetal1", self.vbp_spine - 1.0, middle - 1.5, x0 + 1.0, middle + 1.5)
+        canvas.via("TopVia1", self.vbp_spine, middle)
+        canvas.stack(self.vbp_spine, middle, "Metal3", "Metal5")
+        for x, y in vdd_stacks:
+            canvas.stack(x, y, "Metal1", "Metal4")
+            if any(plate.enlarged(-0.4, -0.4).contains(pya.DPoint(x, y)) for plate in plates):
+                canvas.via("Via4", x, y)
+
+    # taps
+    def tap(self, x1, y1, x2, y2, kind, vertical=False):
+        canvas = self.canvas
+        canvas.box("Activ", x1, y1, x2, y2)
+        if kind == "p":
+            canvas.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        if vertical:
+            cx = snap((x1 + x2) / 2)
+            count = int((y2 - y1 - 0.4) / 0.5) + 1
+            for k in range(count):
+                cy = y1 + 0.2 + k * 0.5
+                canvas.box("Cont", cx - 0.08, cy, cx + 0.08, cy + 0.16)
+            canvas.box("Metal1", x1, y1, x2, y2)
+        else:
+            cy = snap((y1 + y2) / 2)
+            count = int((x2 - x1 - 0.4) / 0.5) + 1
+            for k in range(count):
+                cx = x1 + 0.2 + k * 0.5
+                canvas.box("Cont", cx, cy - 0.08, cx + 0.16, cy + 0.08)
+            canvas.box("Metal1", x1 + 0.1, cy - 0.18, x1 + 0.2 + (count - 1) * 0.5 + 0.26, cy + 0.18)
+            return (x1 + 0.1, x1 + 0.2 + (count - 1) * 0.5 + 0.26, cy - 0.18, cy + 0.18)
+
+    # rows of transistors
+    def row(self, spec, y0):
+        canvas = self.canvas
+        stubs = []
+        cursor = 3.0
+        tallest = 0.0
+        extents = []
+        for group in spec["groups"]:
+            entries = [(e, None) if isinstance(e, str) else e for e in group]
+            devices = [self.device(name) for name, _ in entries]
+            models = {d.model for d in devices}
+            bulks = {d.nodes[3] for d in devices}
+            require(len(models) == 1 and len(bulks) == 1, f"group {[d.name for d in devices]} mixes wells")
+            model, bulk = models.pop(), bulks.pop()
+            pmos = model == "sg13_hv_pmos"
+            require(pmos or bulk == SUBSTRATE, f"NMOS bodies must be {SUBSTRATE}: {[d.name for d in devices]}")
+            start = cursor
+            drawn_fingers = {}
+            combs = []
+            for index, (name, fingers) in enumerate(entries):
+                device = self.devices[name]
+                finger = device.width / device.fingers
+                count = fingers or device.fingers
+                drawn_fingers[name] = drawn_fingers.get(name, 0) + count
+                x = cursor + (1.8 if index == 0 else 1.0)
+                comb = Comb(canvas, model, finger, device.length, count, x, y0)
+                combs.append((device, comb))
+                cursor = comb.activ.right + 0.8
+                tallest = max(tallest, comb.top - y0)
+            for name, count in drawn_fingers.items():
+                require(count == self.devices[name].fingers,
+                        f"{name}: {count} fingers drawn, {self.devices[name].fingers} in the schematic")
+            end = cursor + 0.7
+            kind = "n" if pmos else "p"
+            mx1, mx2, my1, my2 = self.tap(start, y0 - 1.92, end, y0 - 1.3, kind)
+            stubs.append(Stub(bulk, start + 0.3, (my1 + my2) / 2))
+            if spec["taps"] == "both":
+                top = max(comb.top for _, comb in combs)
+                tx1, tx2, ty1, ty2 = self.tap(start, top + 0.5, end, top + 1.12, kind)
+                stubs.append(Stub(bulk, tx2 - 0.3, (ty1 + ty2) / 2))
+            for device, comb in combs:
+                drain, gate, source = device.nodes[0], device.nodes[1], device.nodes[2]
+                if source == bulk:
+                    canvas.box("Metal1", comb.lower_x[0], my2 - 0.1, comb.lower_x[1], comb.lower_bus[1])
+                else:
+                    canvas.box("Metal1", comb.x - 0.795, comb.lower_bus[0], comb.lower_x[1], comb.lower_bus[1])
+                    stubs.append(Stub(source, comb.x - 0.6, sum(comb.lower_bus) / 2))
+                stubs.append(Stub(gate, comb.gate_x, comb.gate_y))
+                stubs.append(Stub(drain, comb.upper_stub_x, sum(comb.upper_bus) / 2))
+            top = max(comb.top for _, comb in combs) + (1.6 if spec["taps"] == "both" else 0.0)
+            if pmos:
+                canvas.box("NWell", start - 0.62, y0 - 1.92 - 0.62, end + 0.62, top + 0.62)
+            extents.append((start, end))
+            cursor = end + 4.0
+        canvas.box("ThickGateOx", extents[0][0] - 1.0, y0 - 2.5, extents[-1][1] + 1.0, y0 + tallest + 2.0)
+        self.right = max(self.right, extents[-1][1] + 1.0)
+        return stubs, y0 + tallest + (2.3 if spec["taps"] == "both" else 0.7)
+
+    # resistors
+    def resistors(self, y0):
+        canvas = self.canvas
+        counts = {}
+        for name in RESISTOR_LINES:
+            counts[name] = counts.get(name, 0) + 1
+        lines = []
+        seen = {}
+        y = y0
+        for name in RESISTOR_LINES:
+            device = self.device(name)
+            require(device.model == "rppd" and device.nodes[2] == SUBSTRATE, f"{name} must be an rppd on {SUBSTRATE}")
+            require(counts[name] in (1, 2), f"{name} may be drawn in one or two halves")
+            half = seen.get(name, 0)
+            seen[name] = half + 1
+            lines.append(dict(name=name, device=device, half=half, count=counts[name],
+                              length=device.length / counts[name], width=device.width, y=y))
+            y += device.width + 1.2
+        x_left = 2.0 + 0.8 * len(lines)
+        stubs = []
+        right_heads = []
+        for index, line in enumerate(lines):
+            w, l = line["width"], line["length"]
+            trans = pya.DTrans(pya.DTrans.R270, pya.DVector(x_left, line["y"] + w))
+            params = {"w": spice_length(w), "l": spice_length(l), "b": "0"}
+            cell = canvas.pcell("rppd", params, trans)
+            heads = sorted((b for b in canvas.shapes(cell, "Metal1", trans)), key=lambda b: b.left)
+            require(len(heads) == 2, f"rppd {params} has {len(heads)} heads")
+            cy = snap(line["y"] + w / 2)
+            line["cy"] = cy
+            line["head_right"] = heads[1].right
+            x_stub = snap(x_left - 1.0 - 0.8 * index)
+            canvas.box("Metal1", x_stub - 0.195, cy - 0.17, heads[0].right, cy + 0.17)
+            node = line["device"].nodes[line["half"]] if line["count"] == 2 else line["device"].nodes[0]
+            stubs.append(Stub(node, x_stub, cy))
+            right_heads.append(heads[1])
+        x_right = max(h.right for h in right_heads) + 1.0
+        column = 0
+        for index, line in enumerate(lines):
+            if line["count"] == 2 and line["half"] == 1:
+                continue
+            x = snap(x_right + 0.8 * column)
+            column += 1
+            canvas.box("Metal1", right_heads[index].left, line["cy"] - 0.17, x + 0.195, line["cy"] + 0.17)
+            if line["count"] == 1:
+                stubs.append(Stub(line["device"].nodes[1], x, line["cy"]))
+                continue
+            partner = next(k for k, other in enumerate(lines) if other["name"] == line["name"] and other["half"] == 1)
+            other = lines[partner]
+            canvas.box("Metal1", right_heads[partner].left, other["cy"] - 0.17, x + 0.195, other["cy"] + 0.17)
+            canvas.via("Via1", x, line["cy"])
+            canvas.via("Via1", x, other["cy"])
+            canvas.box("Metal2", x - 0.15, line["cy"], x + 0.15, other["cy"])
+        self.right = max(self.right, x_right + 0.8 * column)
+        return stubs, lines[-1]["y"] + lines[-1]["width"] + 0.8
+
+    # wiring
+    def channel(self, stubs, floor):
+        canvas = self.canvas
+        nets = sorted({s.net for s in stubs}, key=lambda n: min(s.x for s in stubs if s.net == n))
+        xs = sorted(s.x for s in stubs)
+        for a, b in zip(xs, xs[1:]):
+            require(b - a >= 0.6, f"stubs too close at x = {a} and {b}")
+        y = floor + 0.6
+        for net in nets:
+            width = TRACK["supply" if net in SUPPLIES else "signal"]
+            yc = snap(y + width / 2)
+            y += width + 0.5
+            mine = [s for s in stubs if s.net == net]
+            for stub in mine:
+                canvas.box("Metal2", stub.x - STUB / 2, stub.y, stub.x + STUB / 2, yc)
+                if stub.layer == "Metal1":
+                    canvas.via("Via1", stub.x, stub.y)
+                canvas.via("Via2", stub.x, yc)
+            self.tracks.setdefault(net, []).append([yc, min(s.x for s in mine), max(s.x for s in mine), width])
+        return snap(y + 0.5)
+
+    def trunks(self, x0, y_low, y_high):
+        canvas = self.canvas
+        nets = [net for net, tracks in self.tracks.items()
+                if len(tracks) > 1 or net in PORTS or net in self.trunk_points]
+        nets = [net for net in nets if net not in ("BB",)]
+        order = sorted(nets, key=lambda n: (n not in SUPPLIES, n))
+        x = x0
+        positions = {}
+        for net in order:
+            width = TRUNK["supply" if net in SUPPLIES else "signal"]
+            positions[net] = snap(x + width / 2)
+            x += width + 0.8
+        self.trunk_x = positions
+        for net, tracks in self.tracks.items():
+            for track in tracks:
+                yc, x1, x2, width = track
+                if net in positions:
+                    reach = TRUNK["supply" if net in SUPPLIES else "signal"] / 2
+                    x2 = max(x2, positions[net] + reach)
+                canvas.box("Metal3", x1 - 0.3, yc - width / 2, x2 + 0.3, yc + width / 2)
+        for net, xc in positions.items():
+            width = TRUNK["supply" if net in SUPPLIES else "signal"]
+            ys = [t[0] for t in self.tracks.get(net, [])] + self.trunk_points.get(net, [])
+            low, high = min(ys) - 0.5, max(ys) + 0.5
+            if net in PORTS and net != "VDDP":
+                high = y_high
+            canvas.box("Metal4", xc - width / 2, low, xc + width / 2, high)
+            for track in self.tracks.get(net, []):
+                yc, _, _, track_width = track
+                n = 2 if width >= 1.0 and track_width >= 0.6 else 1
+                canvas.cuts("Via3", xc, yc, n, 1)
+            if net in PORTS and net != "VDDP":
+                canvas.label("Metal4", net, xc - width / 2, high - 1.0, xc + width / 2, high)
+        return x
+
+    def cancel_cap(self, x0, y0):
+        canvas = self.canvas
+        cap = self.device("XC_CANCEL")
+        require(cap.nodes[0] == "VBP", "XC_CANCEL's top plate must be VBP")
+        w, l = cap.width, cap.length
+        canvas.pcell("cmim", {"w": spice_length(w), "l": spice_length(l)}, pya.DTrans(pya.DVector(x0, y0)))
+        return cap.nodes[1], (x0 - 0.6, y0 - 0.6, x0 + w + 0.6, y0 + l + 0.6)
+
+
+def draw():
+    circuits = read_schematic(SCHEMATIC)
+    require(CELL in circuits and "bangbang_unit" in circuits, f"{SCHEMATIC} lacks {CELL} or bangbang_unit")
+    ports = circuits[CELL]["ports"]
+    require(set(PORTS) <= set(ports), f"ports {set(PORTS) - set(ports)} are missing from the schematic")
+    canvas = Canvas()
+    block = Block(canvas, circuits)
+    stubs, floor = block.array(0.0, 0.0)
+    floor = block.channel(stubs, floor)
+    for spec in ROWS:
+        stubs, top = block.row(spec, floor + 3.0)
+        floor = block.channel(stubs, top)
+    stubs, top = block.resistors(floor + 1.0)
+    floor = block.channel(stubs, top)
+    field = max(block.right, block.array_box.right) + 2.0
+    # the cancel capacitor sits over the trunk field, tied to its two trunks
+    net, plate = block.cancel_cap(field + 0.6, min(t[0] for t in block.tracks["VBP"]) + 1.5)
+    block.trunk_points.setdefault(net, []).append((plate[1] + plate[3]) / 2)
+    missing = sorted(set(block.devices) - block.drawn)
+    require(not missing, f"devices not drawn: {missing}")
+    x_end = block.trunks(field, 0.0, floor + 2.0)
+    xc = block.trunk_x[net]
+    require(plate[0] + 1.0 < xc < plate[2] - 1.0, "the cancel capacitor does not cover its trunk")
+    canvas.via("Via4", xc, (plate[1] + plate[3]) / 2)
+    vbp = block.trunk_x["VBP"]
+    require(plate[0] + 1.0 < vbp < plate[2] - 1.0, "the cancel capacitor does not cover the VBP trunk")
+    tab = plate[3] + 2.0
+    canvas.box("TopMetal1", vbp - 1.0, plate[3] - 1.0, vbp + 1.0, tab + 1.0)
+    canvas.via("TopVia1", vbp, tab)
+    canvas.via("Via4", vbp, tab)
+    vbp_tracks = [t[0] for t in block.tracks["VBP"]]
+    require(min(vbp_tracks) < tab < max(vbp_tracks), "the VBP trunk does not reach the cancel capacitor")
+    os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+    canvas.layout.write(OUTPUT)
+    bbox = canvas.top.dbbox()
+    print(f"wrote {OUTPUT}: {bbox.width():.1f} by {bbox.height():.1f} um, {bbox.area() / 1e6:.4f} mm2")
+
+
+try:
+    draw()
+except Exception as error:
+    print(f"layout/bangbang.py: {error}", file=sys.stderr)
+    sys.exit(1)
