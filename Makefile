@@ -3,17 +3,20 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/tuprise.toml
+BLOCKS = signoff/bangbang.toml
 
 .PHONY: test unit signoff step model plots figures layout picture
 
-# The whole check: measurement library tests, then the sign-off run, the open items and the CPU log.
+# The whole check: measurement library tests, then the sign-off runs, the open items and the CPU log.
+# Both configurations simulate the drawn bang-bang block, so its GDS is built first.
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	for config in $(BLOCKS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== CPU seconds for each simulated microsecond"; $(PYTHON) -m tuprise.cpu build/signoff/tuprise/spec || status=1; \
 	exit $$status

@@ -19,7 +19,6 @@ CELL = "bangbang"
 LIBRARY = "SG13_dev"
 GRID = 0.005
 
-PORTS = ["ENV", "FB", "BB", "EN", "BB_EN", "IBIAS", "IOFS", "VDDA", "VSSA", "VDDP", "VSSP"]
 SUPPLIES = {"VDDA", "VSSA", "VDDP", "VSSP"}
 SUBSTRATE = "VSSA"
 
@@ -259,6 +258,8 @@ class Block:
     def __init__(self, canvas, circuits):
         self.canvas = canvas
         self.devices = circuits[CELL]["devices"]
+        self.ports = circuits[CELL]["ports"]
+        self.field_caps = []
         self.unit = circuits["bangbang_unit"]["devices"]
         self.drawn = set()
         self.channels = []      # (list of stubs, y of the channel's floor)
@@ -294,6 +295,16 @@ class Block:
         vbp_y = top_bus_top + 1.2
         py = snap(top_bus_top + 1.7)
         self.array_pitch = (px, py)
+        # VDDP stacks on the tap columns stay clear of the tree's Metal3 branches, which run
+        # half a pitch above the leaves, and of the drive rails.
+        leaf_local = activ_y - 0.3 - 0.4
+        branch = (leaf_local + py / 2 - 1.8, leaf_local + py / 2 + 1.8)
+        stack_ys = [snap((activ_y + 0.3 + branch[0]) / 2), snap((branch[1] + activ_y + finger) / 2)]
+        require(activ_y + 0.3 < stack_ys[0] - 0.3 and stack_ys[1] + 0.3 < activ_y + finger,
+                "no room for the VDDP stacks beside the BB tree")
+        trunk_local = (x_switch + (pitch_w / 2) + px / 2) % px
+        require(abs(trunk_local - 0.7) > 3.5 and abs(trunk_local - px - 0.7) > 3.5,
+                "the BB tree's trunks would cross the tap columns")
         leaves = {}
         vdd_stacks = []
         for r, row in enumerate(ARRAY_ROWS):
@@ -334,8 +345,8 @@ class Block:
                     for comb in (s, w):
                         canvas.box("Metal1", comb.gate_x - 0.195, comb.gate_y, comb.gate_x + 0.195,
                                    y + activ_y + finger + 0.85)
-                for fraction in (0.25, 0.75):
-                    vdd_stacks.append((x + 0.7, y + activ_y + fraction * finger))
+                for stack_y in stack_ys:
+                    vdd_stacks.append((x + 0.7, y + stack_y))
         # tap columns, the last one closing the ring
         for c in range(ARRAY_COLUMNS + 1):
             x = ox + c * px
@@ -430,24 +441,26 @@ class Block:
         cap = self.device("XC_HOLD")
         require(cap.nodes == ["VBP", "VDDP"], "XC_HOLD must sit between VBP and VDDP")
         w, l, count = cap.width, cap.length, cap.copies
-        side = int(round(count ** 0.5))
-        require(side * side == count, "XC_HOLD's m must be a square")
+        columns = 1
+        while columns * columns < count:
+            columns += 1
+        rows = (count + columns - 1) // columns
         gap = 2.0
-        span_x, span_y = side * w + (side - 1) * gap, side * l + (side - 1) * gap
+        span_x, span_y = columns * w + (columns - 1) * gap, rows * l + (rows - 1) * gap
         x0 = snap((ox + right) / 2 - span_x / 2)
         y0 = snap((oy + top) / 2 - span_y / 2)
         plates = []
-        for i in range(side):
-            for j in range(side):
-                x, y = x0 + i * (w + gap), y0 + j * (l + gap)
-                canvas.pcell("cmim", {"w": spice_length(w), "l": spice_length(l)}, pya.DTrans(pya.DVector(x, y)))
-                plates.append(pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6))
-                # bridges reach over the plates' first rows of Vmim
-                if i + 1 < side:
-                    canvas.box("TopMetal1", x + w - 2.0, y + l / 2 - 5, x + w + gap + 2.0, y + l / 2 + 5)
-                if j + 1 < side and i == 0:
-                    canvas.box("TopMetal1", x + w / 2 - 5, y + l - 2.0, x + w / 2 + 5, y + l + gap + 2.0)
-        middle = y0 + (side // 2) * (l + gap) + l / 2
+        for k in range(count):
+            i, j = k % columns, k // columns
+            x, y = x0 + i * (w + gap), y0 + j * (l + gap)
+            canvas.pcell("cmim", {"w": spice_length(w), "l": spice_length(l)}, pya.DTrans(pya.DVector(x, y)))
+            plates.append(pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6))
+            # bridges reach over the plates' first rows of Vmim
+            if i + 1 < columns and k + 1 < count:
+                canvas.box("TopMetal1", x + w - 2.0, y + l / 2 - 5, x + w + gap + 2.0, y + l / 2 + 5)
+            if i == 0 and k + columns < count:
+                canvas.box("TopMetal1", x + w / 2 - 5, y + l - 2.0, x + w / 2 + 5, y + l + gap + 2.0)
+        middle = y0 + (rows // 2) * (l + gap) + l / 2
         canvas.box("TopMetal1", self.vbp_spine - 1.0, middle - 1.5, x0 + 1.0, middle + 1.5)
         canvas.via("TopVia1", self.vbp_spine, middle)
         canvas.stack(self.vbp_spine, middle, "Metal3", "Metal5")
@@ -613,12 +626,12 @@ class Block:
             self.tracks.setdefault(net, []).append([yc, min(s.x for s in mine), max(s.x for s in mine), width])
         return snap(y + 0.5)
 
-    def trunks(self, x0, y_low, y_high):
+    def trunks(self, x0, y_high):
         canvas = self.canvas
         nets = [net for net, tracks in self.tracks.items()
-                if len(tracks) > 1 or net in PORTS or net in self.trunk_points]
-        nets = [net for net in nets if net not in ("BB",)]
-        order = sorted(nets, key=lambda n: (n not in SUPPLIES, n))
+                if len(tracks) > 1 or net in self.ports or net in self.trunk_points]
+        first = [net for cap in self.field_caps for net in cap.nodes]
+        order = sorted(set(nets), key=lambda n: (n not in SUPPLIES, n not in first, first.index(n) if n in first else 0, n))
         x = x0
         positions = {}
         for net in order:
@@ -637,33 +650,56 @@ class Block:
             width = TRUNK["supply" if net in SUPPLIES else "signal"]
             ys = [t[0] for t in self.tracks.get(net, [])] + self.trunk_points.get(net, [])
             low, high = min(ys) - 0.5, max(ys) + 0.5
-            if net in PORTS and net != "VDDP":
+            labelled = net in self.ports and net != "VDDP"
+            if labelled:
                 high = y_high
             canvas.box("Metal4", xc - width / 2, low, xc + width / 2, high)
             for track in self.tracks.get(net, []):
                 yc, _, _, track_width = track
                 n = 2 if width >= 1.0 and track_width >= 0.6 else 1
                 canvas.cuts("Via3", xc, yc, n, 1)
-            if net in PORTS and net != "VDDP":
+            if labelled:
                 canvas.label("Metal4", net, xc - width / 2, high - 1.0, xc + width / 2, high)
         return x
 
-    def cancel_cap(self, x0, y0):
+    # capacitors other than the hold capacitor sit over the trunk field, one above the other
+    def place_field_caps(self, x0, y0):
         canvas = self.canvas
-        cap = self.device("XC_CANCEL")
-        require(cap.nodes[0] == "VBP", "XC_CANCEL's top plate must be VBP")
-        w, l = cap.width, cap.length
-        canvas.pcell("cmim", {"w": spice_length(w), "l": spice_length(l)}, pya.DTrans(pya.DVector(x0, y0)))
-        return cap.nodes[1], (x0 - 0.6, y0 - 0.6, x0 + w + 0.6, y0 + l + 0.6)
+        self.field_caps = [d for name, d in self.devices.items() if d.model == "cap_cmim" and name != "XC_HOLD"]
+        self.plates = []
+        y = y0
+        for cap in self.field_caps:
+            self.drawn.add(cap.name)
+            require(cap.copies == 1, f"{cap.name}: m is not drawn over the trunk field")
+            w, l = cap.width, cap.length
+            canvas.pcell("cmim", {"w": spice_length(w), "l": spice_length(l)}, pya.DTrans(pya.DVector(x0 + 0.6, y + 0.6)))
+            plate = pya.DBox(x0, y, x0 + w + 1.2, y + l + 1.2)
+            top, bottom = cap.nodes
+            self.trunk_points.setdefault(bottom, []).append(snap(plate.center().y))
+            self.trunk_points.setdefault(top, []).append(snap(plate.top + 2.0))
+            self.plates.append(plate)
+            y = plate.top + 5.0
+
+    def tie_field_caps(self):
+        canvas = self.canvas
+        for cap, plate in zip(self.field_caps, self.plates):
+            top, bottom = cap.nodes
+            for net in (top, bottom):
+                xc = self.trunk_x[net]
+                require(plate.left + 0.5 < xc < plate.right - 0.5, f"{cap.name} does not cover the trunk of {net}")
+            canvas.via("Via4", self.trunk_x[bottom], snap(plate.center().y))
+            xt, tab = self.trunk_x[top], snap(plate.top + 2.0)
+            canvas.box("TopMetal1", xt - 1.0, plate.top - 1.0, xt + 1.0, tab + 1.0)
+            canvas.via("TopVia1", xt, tab)
+            canvas.via("Via4", xt, tab)
 
 
 def draw():
     circuits = read_schematic(SCHEMATIC)
     require(CELL in circuits and "bangbang_unit" in circuits, f"{SCHEMATIC} lacks {CELL} or bangbang_unit")
-    ports = circuits[CELL]["ports"]
-    require(set(PORTS) <= set(ports), f"ports {set(PORTS) - set(ports)} are missing from the schematic")
     canvas = Canvas()
     block = Block(canvas, circuits)
+    require({"BB", "VDDP", SUBSTRATE} <= set(block.ports), f"{CELL} must have ports BB, VDDP and {SUBSTRATE}")
     stubs, floor = block.array(0.0, 0.0)
     floor = block.channel(stubs, floor)
     for spec in ROWS:
@@ -672,23 +708,13 @@ def draw():
     stubs, top = block.resistors(floor + 1.0)
     floor = block.channel(stubs, top)
     field = max(block.right, block.array_box.right) + 2.0
-    # the cancel capacitor sits over the trunk field, tied to its two trunks
-    net, plate = block.cancel_cap(field + 0.6, min(t[0] for t in block.tracks["VBP"]) + 1.5)
-    block.trunk_points.setdefault(net, []).append((plate[1] + plate[3]) / 2)
+    block.place_field_caps(field, min(t[0] for t in block.tracks["VBP"]) + 1.0)
     missing = sorted(set(block.devices) - block.drawn)
     require(not missing, f"devices not drawn: {missing}")
-    x_end = block.trunks(field, 0.0, floor + 2.0)
-    xc = block.trunk_x[net]
-    require(plate[0] + 1.0 < xc < plate[2] - 1.0, "the cancel capacitor does not cover its trunk")
-    canvas.via("Via4", xc, (plate[1] + plate[3]) / 2)
-    vbp = block.trunk_x["VBP"]
-    require(plate[0] + 1.0 < vbp < plate[2] - 1.0, "the cancel capacitor does not cover the VBP trunk")
-    tab = plate[3] + 2.0
-    canvas.box("TopMetal1", vbp - 1.0, plate[3] - 1.0, vbp + 1.0, tab + 1.0)
-    canvas.via("TopVia1", vbp, tab)
-    canvas.via("Via4", vbp, tab)
-    vbp_tracks = [t[0] for t in block.tracks["VBP"]]
-    require(min(vbp_tracks) < tab < max(vbp_tracks), "the VBP trunk does not reach the cancel capacitor")
+    unconnected = [p for p in block.ports if p not in ("BB", "VDDP") and p not in block.tracks]
+    require(not unconnected, f"ports that no device uses: {unconnected}")
+    block.trunks(field, floor + 2.0)
+    block.tie_field_caps()
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     canvas.layout.write(OUTPUT)
     bbox = canvas.top.dbbox()
