@@ -28,8 +28,7 @@ SUBSTRATE = "VSSA"
 ROWS = [
     dict(name="logic", taps="below", groups=[
         ["XM_SCHMITT_N1", "XM_SCHMITT_N2", "XM_SCHMITT_N3", "XM_DECISION_N", "XM_NAND_N_ON",
-         "XM_NAND_N_EN", "XM_NAND_N_BB_EN", "XM_BUFFER_N", "XM_DRIVER_N", "XM_CANCEL_N",
-         "XM_HYSTERESIS_SWITCH", "XM_THIRD", "XM_SECOND_DIODE", "XM_SECOND_MIRROR"],
+         "XM_NAND_N_EN", "XM_NAND_N_BB_EN", "XM_BUFFER_N", "XM_DRIVER_N", "XM_CANCEL_N"],
         ["XM_SCHMITT_P1", "XM_SCHMITT_P2", "XM_SCHMITT_P3", "XM_DECISION_P"],
         ["XM_NAND_P_ON", "XM_NAND_P_EN", "XM_NAND_P_BB_EN", "XM_BUFFER_P", "XM_DRIVER_P",
          "XM_CANCEL_P", "XM_REPLICA"],
@@ -39,7 +38,8 @@ ROWS = [
          ("XM_INPUT_ENV", 2), ("XM_INPUT_ENV", 2), ("XM_INPUT_FB", 2), ("XM_INPUT_FB", 2),
          ("XM_INPUT_ENV", 2), "XM_PAIR_DUMMY_RIGHT"],
         ["XM_SECOND_ENV", "XM_SECOND_FB"],
-        ["XM_OFFSET_REF", "XM_OFFSET_SINK", "XM_REPLICA_REF", "XM_REPLICA_SINK"],
+        ["XM_SECOND_DIODE", "XM_SECOND_MIRROR", "XM_THIRD", "XM_HYSTERESIS_SWITCH", "XM_OFFSET_SINK",
+         "XM_OFFSET_REF", "XM_REPLICA_REF", "XM_REPLICA_SINK"],
     ]),
     dict(name="mirrors", taps="below", groups=[
         ["XM_OFFSET_DIODE", "XM_OFFSET_MIRROR", "XM_BIAS_DIODE", "XM_REPLICA_FEED", "XM_TAIL",
@@ -80,6 +80,20 @@ CUTS = {
 STUB = 0.3
 TRACK = {"signal": 0.3, "supply": 0.6}
 TRUNK = {"signal": 0.5, "supply": 2.0}
+
+# Tracks and trunks run in groups, from the comparator's inputs to the nets that swing, with
+# supplies between the groups. A net named nowhere here counts as swinging.
+QUIET = ["ENV", "FB", "env_mid", "hysteresis", "env_input", "fb_mid"]
+BIAS = ["tail", "first_env", "first_fb", "second_tail", "IBIAS", "IOFS", "offset_ref", "replica_ref",
+        "decouple", "VBP", "cancel"]
+GROUPS = [QUIET, ["VSSA", "VDDA"], BIAS, ["VSSP", "VDDP"]]
+
+
+def group(net):
+    for index, members in enumerate(GROUPS):
+        if net in members:
+            return index, members.index(net)
+    return len(GROUPS), 0
 
 
 def snap(value):
@@ -162,7 +176,7 @@ class Canvas:
         self.box(layer, x1, y1, x2, y2)
         box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
         self.top.shapes(self.pin[layer]).insert(box)
-        self.top.shapes(self.pin[layer]).insert(pya.DText(net, pya.DTrans(box.center() - pya.DPoint(0, 0))))
+        self.top.shapes(self.pin[layer]).insert(pya.DText(net, box.center().x, box.center().y))
 
     def pcell(self, name, params, trans):
         key = (name, tuple(sorted(params.items())))
@@ -262,9 +276,8 @@ class Block:
         self.field_caps = []
         self.unit = circuits["bangbang_unit"]["devices"]
         self.drawn = set()
-        self.channels = []      # (list of stubs, y of the channel's floor)
-        self.tracks = {}        # net -> list of (y, x1, x2, width)
-        self.trunk_points = {}  # net -> extra (y) points a trunk must reach
+        self.tracks = {}        # net -> [y, x1, x2, width] for each channel
+        self.trunk_points = {}  # net -> heights its trunk must also reach
         self.right = 0.0
 
     def device(self, name):
@@ -294,7 +307,6 @@ class Block:
         drive_y = top_bus_top + 0.5
         vbp_y = top_bus_top + 1.2
         py = snap(top_bus_top + 1.7)
-        self.array_pitch = (px, py)
         # VDDP stacks on the tap columns stay clear of the tree's Metal3 branches, which run
         # half a pitch above the leaves, and of the drive rails.
         leaf_local = activ_y - 0.3 - 0.4
@@ -498,8 +510,8 @@ class Block:
         cursor = 3.0
         tallest = 0.0
         extents = []
-        for group in spec["groups"]:
-            entries = [(e, None) if isinstance(e, str) else e for e in group]
+        for members in spec["groups"]:
+            entries = [(e, None) if isinstance(e, str) else e for e in members]
             devices = [self.device(name) for name, _ in entries]
             models = {d.model for d in devices}
             bulks = {d.nodes[3] for d in devices}
@@ -608,15 +620,19 @@ class Block:
     # wiring
     def channel(self, stubs, floor):
         canvas = self.canvas
-        nets = sorted({s.net for s in stubs}, key=lambda n: min(s.x for s in stubs if s.net == n))
+        nets = sorted({s.net for s in stubs}, key=lambda n: (group(n), min(s.x for s in stubs if s.net == n)))
         xs = sorted(s.x for s in stubs)
         for a, b in zip(xs, xs[1:]):
             require(b - a >= 0.6, f"stubs too close at x = {a} and {b}")
         y = floor + 0.6
+        previous = None
         for net in nets:
+            if previous is not None and group(net)[0] != previous:
+                y += 1.0
+            previous = group(net)[0]
             width = TRACK["supply" if net in SUPPLIES else "signal"]
             yc = snap(y + width / 2)
-            y += width + 0.5
+            y += width + 0.6
             mine = [s for s in stubs if s.net == net]
             for stub in mine:
                 canvas.box("Metal2", stub.x - STUB / 2, stub.y, stub.x + STUB / 2, yc)
@@ -626,19 +642,25 @@ class Block:
             self.tracks.setdefault(net, []).append([yc, min(s.x for s in mine), max(s.x for s in mine), width])
         return snap(y + 0.5)
 
-    def trunks(self, x0, y_high):
-        canvas = self.canvas
-        nets = [net for net, tracks in self.tracks.items()
-                if len(tracks) > 1 or net in self.ports or net in self.trunk_points]
-        first = [net for cap in self.field_caps for net in cap.nodes]
-        order = sorted(set(nets), key=lambda n: (n not in SUPPLIES, n not in first, first.index(n) if n in first else 0, n))
+    def plan_trunks(self, x0):
+        self.field_caps = [d for name, d in self.devices.items() if d.model == "cap_cmim" and name != "XC_HOLD"]
+        nets = {net for net, tracks in self.tracks.items() if len(tracks) > 1 or net in self.ports}
+        nets |= {net for cap in self.field_caps for net in cap.nodes}
         x = x0
-        positions = {}
-        for net in order:
+        previous = None
+        self.trunk_x = {}
+        for net in sorted(nets, key=lambda n: (group(n), n)):
+            if previous is not None and group(net)[0] != previous:
+                x += 1.5
+            previous = group(net)[0]
             width = TRUNK["supply" if net in SUPPLIES else "signal"]
-            positions[net] = snap(x + width / 2)
-            x += width + 0.8
-        self.trunk_x = positions
+            self.trunk_x[net] = snap(x + width / 2)
+            x += width + (1.2 if net not in SUPPLIES else 0.8)
+        return x
+
+    def trunks(self, y_high):
+        canvas = self.canvas
+        positions = self.trunk_x
         for net, tracks in self.tracks.items():
             for track in tracks:
                 yc, x1, x2, width = track
@@ -660,18 +682,17 @@ class Block:
                 canvas.cuts("Via3", xc, yc, n, 1)
             if labelled:
                 canvas.label("Metal4", net, xc - width / 2, high - 1.0, xc + width / 2, high)
-        return x
 
     # capacitors other than the hold capacitor sit over the trunk field, one above the other
-    def place_field_caps(self, x0, y0):
+    def place_field_caps(self, y0):
         canvas = self.canvas
-        self.field_caps = [d for name, d in self.devices.items() if d.model == "cap_cmim" and name != "XC_HOLD"]
         self.plates = []
         y = y0
         for cap in self.field_caps:
             self.drawn.add(cap.name)
             require(cap.copies == 1, f"{cap.name}: m is not drawn over the trunk field")
             w, l = cap.width, cap.length
+            x0 = snap(sum(self.trunk_x[net] for net in cap.nodes) / 2 - w / 2 - 0.6)
             canvas.pcell("cmim", {"w": spice_length(w), "l": spice_length(l)}, pya.DTrans(pya.DVector(x0 + 0.6, y + 0.6)))
             plate = pya.DBox(x0, y, x0 + w + 1.2, y + l + 1.2)
             top, bottom = cap.nodes
@@ -708,12 +729,13 @@ def draw():
     stubs, top = block.resistors(floor + 1.0)
     floor = block.channel(stubs, top)
     field = max(block.right, block.array_box.right) + 2.0
-    block.place_field_caps(field, min(t[0] for t in block.tracks["VBP"]) + 1.0)
+    block.plan_trunks(field)
+    block.place_field_caps(min(t[0] for t in block.tracks["VBP"]) + 1.0)
     missing = sorted(set(block.devices) - block.drawn)
     require(not missing, f"devices not drawn: {missing}")
     unconnected = [p for p in block.ports if p not in ("BB", "VDDP") and p not in block.tracks]
     require(not unconnected, f"ports that no device uses: {unconnected}")
-    block.trunks(field, floor + 2.0)
+    block.trunks(floor + 2.0)
     block.tie_field_caps()
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     canvas.layout.write(OUTPUT)
