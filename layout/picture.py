@@ -2,7 +2,7 @@
 #
 #   klayout -zz -r layout/picture.py
 #
-# The top metal and the MIM plates are left out, because over the array they hide everything.
+# Metal5, the top metal and the MIM plates are left out, because over the array they hide everything.
 
 import os
 import sys
@@ -13,16 +13,16 @@ GDS = "build/layout/bangbang.gds"
 PNG = "doc/bangbang_layout.png"
 WIDTH = 1100
 
+# The first layers listed are drawn on top.
 SHOWN = {
-    (31, 0): ("NWell", 0x268c6b, 7),
-    (1, 0): ("Activ", 0x00cc00, 2),
-    (5, 0): ("GatPoly", 0xbf4026, 2),
+    (50, 0): ("Metal4", 0x1a8f1a, 0),
+    (30, 0): ("Metal3", 0xd80000, 0),
+    (10, 0): ("Metal2", 0x9a9ab0, 9),
+    (8, 0): ("Metal1", 0x39bfff, 9),
     (128, 0): ("PolyRes", 0x9900e6, 2),
-    (8, 0): ("Metal1", 0x39bfff, 5),
-    (10, 0): ("Metal2", 0xccccd9, 9),
-    (30, 0): ("Metal3", 0xd80000, 9),
-    (50, 0): ("Metal4", 0x93e837, 9),
-    (67, 0): ("Metal5", 0xdcd146, 0),
+    (5, 0): ("GatPoly", 0xbf4026, 9),
+    (1, 0): ("Activ", 0x80d080, 9),
+    (31, 0): ("NWell", 0xb0d8c8, 9),
 }
 
 if not os.path.exists(GDS):
