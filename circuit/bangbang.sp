@@ -23,19 +23,19 @@ XM_HYSTERESIS_SWITCH env_mid on hysteresis VSSA sg13_hv_nmos w=2u l=0.45u ng=1 a
 * offset current
 XM_OFFSET_DIODE IOFS IOFS VDDA VDDA sg13_hv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 10 uA in
 XM_OFFSET_MIRROR offset_ref IOFS VDDA VDDA sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2 uA, 0.5 % matching
-XM_OFFSET_REF offset_ref offset_ref VSSA VSSA sg13_hv_nmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA, 0.6 % matching
-XM_OFFSET_SINK env_input offset_ref VSSA VSSA sg13_hv_nmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA, saturated down to 0.35 V
+XM_OFFSET_REF offset_ref offset_ref VSSA VSSA sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 2 uA at 0.64 V, 0.9 % matching with the mirror
+XM_OFFSET_SINK env_input offset_ref VSSA VSSA sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ saturated down to 0.2 V, below the 0.26 V at a 0.6 V envelope
 
 * hand-over hold-off
 * Each turn-off charges HOLD, which then runs down over about 300 ns. Until it does, 4 uA more flow in the offset
 * resistors while the comparator is off, which lifts the trip point by about 160 mV at the output, so that the dip
 * while the buck takes the load over cannot turn the array on again.
-XM_HOLD_CHARGE hold sharp VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM_HOLD_DISCHARGE hold offset_ref VSSA VSSA sg13_hv_nmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XC_HOLD_TIMER hold VSSA cap_cmim w=12.1u l=12.1u
+XM_HOLD_CHARGE hold sharp VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges 0.22 pF within the array's on-time
+XM_HOLD_DISCHARGE hold offset_ref VSSA VSSA sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 2 uA, a copy of the offset sink
+XC_HOLD_TIMER hold VSSA cap_cmim w=12.1u l=12.1u $ 0.22 pF, 300 ns at 2 uA down to the switch threshold
 XM_HOLD_GATE env_input sharp hold_gate VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM_HOLD_SWITCH hold_gate hold hold_sink VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM_HOLD_SINK hold_sink offset_ref VSSA VSSA sg13_hv_nmos w=12u l=20u ng=2 as=3.72p ad=2.04p ps=25.24u pd=12.68u
+XM_HOLD_SINK hold_sink offset_ref VSSA VSSA sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=104.5u pd=83.04u $ 4 uA, two offset sinks
 
 * comparator bias
 XM_BIAS_DIODE IBIAS IBIAS VDDA VDDA sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA in
