@@ -21,6 +21,8 @@ Xchip VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB modulator
 Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 + SUPPLY_CONTROL SUPPLY_POWER ENV_SOURCE CLK_SOURCE EN_SOURCE BB_EN_SOURCE OUT board
 
+* The buck-alone step at fast_cold stopped in the low Schottky clamp with the shared truncation tolerance of 20.
+.option trtol=7
 .tran 0.05n {measure_stop} 0 0.15n
 .control
 save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.xbb.lwire)
