@@ -29,7 +29,7 @@ ROWS = [
     dict(name="logic", taps="below", groups=[
         ["XM_SCHMITT_N1", "XM_SCHMITT_N2", "XM_SCHMITT_N3", "XM_DECISION_N", "XM_NAND_N_ON",
          "XM_NAND_N_EN", "XM_NAND_N_BB_EN", "XM_BUFFER_N", "XM_DRIVER_N", "XM_CANCEL_N"],
-        ["XM_SCHMITT_P1", "XM_SCHMITT_P2", "XM_SCHMITT_P3", "XM_DECISION_P"],
+        ["XM_SCHMITT_P1", "XM_SCHMITT_P2", "XM_SCHMITT_P3", "XM_DECISION_P", "XM_HOLD_CHARGE"],
         ["XM_NAND_P_ON", "XM_NAND_P_EN", "XM_NAND_P_BB_EN", "XM_BUFFER_P", "XM_DRIVER_P",
          "XM_CANCEL_P", "XM_REPLICA"],
     ]),
@@ -38,8 +38,12 @@ ROWS = [
          ("XM_INPUT_ENV", 2), ("XM_INPUT_ENV", 2), ("XM_INPUT_FB", 2), ("XM_INPUT_FB", 2),
          ("XM_INPUT_ENV", 2), "XM_PAIR_DUMMY_RIGHT"],
         ["XM_SECOND_ENV", "XM_SECOND_FB"],
-        ["XM_SECOND_DIODE", "XM_SECOND_MIRROR", "XM_THIRD", "XM_HYSTERESIS_SWITCH", "XM_OFFSET_SINK",
-         "XM_OFFSET_REF", "XM_REPLICA_REF", "XM_REPLICA_SINK"],
+        ["XM_SECOND_DIODE", "XM_SECOND_MIRROR", "XM_THIRD", "XM_HYSTERESIS_SWITCH", "XM_REPLICA_REF",
+         "XM_REPLICA_SINK"],
+    ]),
+    dict(name="offset", taps="below", groups=[
+        ["XM_HOLD_GATE", "XM_HOLD_SWITCH", "XM_HOLD_SINK", ("XM_OFFSET_REF", 2), ("XM_OFFSET_SINK", 2),
+         ("XM_OFFSET_SINK", 2), ("XM_OFFSET_REF", 2), "XM_HOLD_DISCHARGE"],
     ]),
     dict(name="mirrors", taps="below", groups=[
         ["XM_OFFSET_DIODE", "XM_OFFSET_MIRROR", "XM_BIAS_DIODE", "XM_REPLICA_FEED", "XM_TAIL",
@@ -86,7 +90,9 @@ TRUNK = {"signal": 0.5, "supply": 2.0}
 QUIET = ["ENV", "FB", "env_mid", "hysteresis", "env_input", "fb_mid"]
 BIAS = ["tail", "first_env", "first_fb", "second_tail", "IBIAS", "IOFS", "offset_ref", "replica_ref",
         "decouple", "VBP", "cancel"]
-GROUPS = [QUIET, ["VSSA", "VDDA"], BIAS, ["VSSP", "VDDP"]]
+# The hold-off timer's capacitor covers the trunks of both its nets, so hold runs next to the
+# analog supplies and apart from the bias nets.
+GROUPS = [QUIET, ["VSSA", "VDDA"], ["hold"], BIAS, ["VSSP", "VDDP"]]
 
 
 def group(net):
@@ -484,19 +490,20 @@ class Block:
     # taps
     def tap(self, x1, y1, x2, y2, kind, vertical=False):
         canvas = self.canvas
+        # Contacts start 0.2 um in, and the last one stays 0.07 um inside the Activ (Cnt.c).
         canvas.box("Activ", x1, y1, x2, y2)
         if kind == "p":
             canvas.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
         if vertical:
             cx = snap((x1 + x2) / 2)
-            count = int((y2 - y1 - 0.4) / 0.5) + 1
+            count = int((y2 - y1 - 0.43) / 0.5) + 1
             for k in range(count):
                 cy = y1 + 0.2 + k * 0.5
                 canvas.box("Cont", cx - 0.08, cy, cx + 0.08, cy + 0.16)
             canvas.box("Metal1", x1, y1, x2, y2)
         else:
             cy = snap((y1 + y2) / 2)
-            count = int((x2 - x1 - 0.4) / 0.5) + 1
+            count = int((x2 - x1 - 0.43) / 0.5) + 1
             for k in range(count):
                 cx = x1 + 0.2 + k * 0.5
                 canvas.box("Cont", cx, cy - 0.08, cx + 0.16, cy + 0.08)
