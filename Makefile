@@ -5,10 +5,10 @@ PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/tuprise.toml
 CONFIGS = $(CONFIG) signoff/bangbang.toml
 
-.PHONY: test unit signoff step model plots figures layout picture
+.PHONY: test unit signoff step model plots figures layout extraction picture
 
 # The whole check: measurement library tests, then the sign-off runs, the open items and the CPU log.
-# Both configurations simulate the drawn bang-bang block, so its GDS is built first.
+# Both configurations simulate the drawn bang-bang block, so its merged extraction is built first.
 test: unit signoff
 
 unit:
@@ -16,7 +16,7 @@ unit:
 
 # Each sign-off run is timed with its children by GNU time, and the total is printed in CPU-minutes. It gates
 # nothing, because CPU seconds follow the machine, but an unread timing fails.
-signoff: layout
+signoff: extraction
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -49,6 +49,15 @@ layout:
 	rm -f build/layout/bangbang.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bangbang.py
 	test -s build/layout/bangbang.gds
+
+# Magic's extraction of the bang-bang block, then the same with its parallel fingers merged, which
+# both configurations simulate. Old netlists go first, as with the GDS. Magic extracts with merged
+# set to "", because signoff refuses a configuration whose merged netlist does not exist yet.
+extraction: layout
+	mkdir -p build/extracted
+	rm -f build/extracted/bangbang.spice build/extracted/bangbang_merged.spice
+	$(SIGNOFF) extract -D merged= signoff/bangbang.toml bangbang
+	$(PYTHON) layout/merge.py build/extracted/bangbang.spice build/extracted/bangbang_merged.spice
 
 picture: layout
 	$(KLAYOUT) -zz -r layout/picture.py
