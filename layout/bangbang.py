@@ -27,9 +27,9 @@ SUBSTRATE = "VSSA"
 # must add up to its ng.
 ROWS = [
     dict(name="logic", taps="below", groups=[
-        ["XM_SCHMITT_N1", "XM_SCHMITT_N2", "XM_SCHMITT_N3", "XM_DECISION_N", "XM_NAND_N_ON",
+        ["XM_INVERTER_N", "XM_DECISION_N", "XM_NAND_N_ON",
          "XM_NAND_N_EN", "XM_NAND_N_BB_EN", "XM_BUFFER_N", "XM_DRIVER_N", "XM_CANCEL_N"],
-        ["XM_SCHMITT_P1", "XM_SCHMITT_P2", "XM_SCHMITT_P3", "XM_DECISION_P", "XM_HOLD_CHARGE"],
+        ["XM_INVERTER_P", "XM_DECISION_P", "XM_HOLD_CHARGE"],
         ["XM_NAND_P_ON", "XM_NAND_P_EN", "XM_NAND_P_BB_EN", "XM_BUFFER_P", "XM_DRIVER_P",
          "XM_CANCEL_P", "XM_REPLICA"],
     ]),
