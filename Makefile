@@ -1,19 +1,31 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/tuprise.toml
+CONFIGS = $(CONFIG) signoff/bangbang.toml
 
-.PHONY: test unit signoff step model plots figures
+.PHONY: test unit signoff step model plots figures layout extraction picture
 
-# The whole check: measurement library tests, then the sign-off run, the open items and the CPU log.
+# The whole check: measurement library tests, then the sign-off runs, the open items and the CPU log.
+# Both configurations simulate the drawn bang-bang block, so its merged extraction is built first.
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+# Each sign-off run is timed with its children by GNU time, and the total is printed in CPU-minutes. It gates
+# nothing, because CPU seconds follow the machine, but an unread timing fails.
+signoff: extraction
+	@mkdir -p build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    /usr/bin/time -f "%U %S" -o build/cpu_$$(basename $$config .toml).txt $(SIGNOFF) run $$config || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== CPU seconds for each simulated microsecond"; $(PYTHON) -m tuprise.cpu build/signoff/tuprise/spec || status=1; \
+	echo "== CPU-minutes of the sign-off runs, children included"; \
+	$(PYTHON) -m tuprise.cpu --minutes $(foreach config,$(CONFIGS),build/cpu_$(basename $(notdir $(config))).txt) || status=1; \
 	exit $$status
 
 # The headline 0.6 to 2.2 V step at the typical corner.
@@ -29,3 +41,23 @@ plots:
 # Datasheet plots of the step and the sine at tt, from the raw files of the last signoff run.
 figures:
 	$(PYTHON) -m tuprise.figures --folder build/signoff/tuprise/spec --corner tt --out doc
+
+# The bang-bang block's GDS, from circuit/bangbang.sp. The old GDS goes first, so that a failed
+# script cannot leave a stale one behind.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/bangbang.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bangbang.py
+	test -s build/layout/bangbang.gds
+
+# Magic's extraction of the bang-bang block, then the same with its parallel fingers merged, which
+# both configurations simulate. Old netlists go first, as with the GDS. Magic extracts with merged
+# set to "", because signoff refuses a configuration whose merged netlist does not exist yet.
+extraction: layout
+	mkdir -p build/extracted
+	rm -f build/extracted/bangbang.spice build/extracted/bangbang_merged.spice
+	$(SIGNOFF) extract -D merged= signoff/bangbang.toml bangbang
+	$(PYTHON) layout/merge.py build/extracted/bangbang.spice build/extracted/bangbang_merged.spice
+
+picture: layout
+	$(KLAYOUT) -zz -r layout/picture.py

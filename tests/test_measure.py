@@ -188,3 +188,55 @@ def test_window_outside_the_run_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(measure.MeasureError):
         measure.average(time, np.ones_like(time), 0.5e-6, 2e-6)
+
+
+def test_final_value_of_rising_and_falling_tails():
+    time = np.linspace(0, 2e-6, 20001)
+    for sign in (1, -1):
+        # A tail of 100 mV and 500 ns: the last two 100 ns windows differ by 0.45 mV and 2.0 mV of tail remain.
+        value = 1.0 - sign * 0.1 * np.exp(-time / 500e-9)
+        assert measure.final_value(time, value, 2e-6, 100e-9, 1e-3, 4e-3) == pytest.approx(1.0, abs=5e-6)
+        with pytest.raises(measure.MeasureError, match="tail remain"):
+            measure.final_value(time, value, 2e-6, 100e-9, 1e-3, 1e-3)
+        with pytest.raises(measure.MeasureError, match="windows"):
+            measure.final_value(time, value, 2e-6, 100e-9, 0.3e-3, 4e-3)
+
+
+def test_final_value_of_a_flat_end_with_ringing():
+    time = np.linspace(0, 1e-6, 100001)
+    value = 1.2 + 0.0002 * np.sin(2 * np.pi * 3.4e6 * time)
+    assert measure.final_value(time, value, 1e-6, 100e-9, 1e-3, 4e-3) == pytest.approx(1.2, abs=0.2e-3)
+
+
+def pulses(duties, period=20e-9, rise_at=5e-9, high=3.3):
+    """A switch node that rises rise_at into each period and stays high for that period's duty, into the next
+    period where the duty asks for it."""
+    time = np.arange(0, period * len(duties), 0.01e-9)
+    on = np.zeros(len(time), dtype=bool)
+    for index, duty in enumerate(duties):
+        begin = index * period + rise_at
+        on |= (time >= begin) & (time < begin + duty * period)
+    return time, np.where(on, high, 0.0)
+
+
+def test_duty_cycles_of_an_alternating_switch_node_in_both_orders():
+    for first, second in ((0.2, 0.45), (0.45, 0.2)):
+        time, lx = pulses([first, second] * 6)
+        duties = measure.duty_cycles(time, lx, 1.65, 20e-9, 0.0, time[-1])
+        assert len(duties) == 11
+        assert duties[0] == pytest.approx(first, abs=2e-3)
+        assert duties[1] == pytest.approx(second, abs=2e-3)
+        assert measure.alternation(duties) == pytest.approx(0.25, abs=2e-3)
+
+
+def test_duty_cycles_of_a_steady_high_duty():
+    time, lx = pulses([0.85] * 8)
+    duties = measure.duty_cycles(time, lx, 1.65, 20e-9, 0.0, time[-1])
+    assert np.allclose(duties, 0.85, atol=2e-3)
+    assert measure.alternation(duties) < 1e-3
+
+
+def test_duty_cycles_need_two_periods():
+    time, lx = pulses([0.5, 0.5])
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycles(time, lx, 1.65, 20e-9, 0.0, time[-1])

@@ -1,5 +1,7 @@
 """Figures of the modulator's waveforms."""
 
+import math
+
 import numpy as np
 
 
@@ -114,6 +116,27 @@ def settling_time(time, value, final, band, start, stop=None):
     return float(moment - start)
 
 
+def final_value(time, value, stop, window, tolerance, most_rest):
+    """The level that a settling tail approaches, from the means of the last three windows before stop. It fails
+    unless the last two agree within tolerance. Where the two differences shrink by one ratio, as an exponential
+    tail's do, the rest of the tail is added, and it must not exceed most_rest."""
+    first, middle, last = (average(time, value, stop - count * window, stop - (count - 1) * window) for count in (3, 2, 1))
+    if abs(last - middle) > tolerance:
+        raise MeasureError(f"not settled at the end of the run: the last two windows of {window * 1e9:.4g} ns differ "
+                           f"by {abs(last - middle) * 1e3:.4g} mV, more than {tolerance * 1e3:.4g} mV")
+    early, late = middle - first, last - middle
+    if early * late <= 0 or abs(late) >= abs(early):
+        return last
+    # Differences of a fraction of a millivolt do not fix the ratio of a tail slower than five windows, so the rest
+    # is taken as that of a tail of five windows at most.
+    ratio = min(late / early, math.exp(-1 / 5))
+    rest = late * ratio / (1 - ratio)
+    if abs(rest) > most_rest:
+        raise MeasureError(f"not settled at the end of the run: {abs(rest) * 1e3:.4g} mV of tail remain, more than "
+                           f"{most_rest * 1e3:.4g} mV")
+    return last + rest
+
+
 def peak_to_peak(time, value, start=None, stop=None):
     time, value, start, stop = _window(time, value, start, stop)
     inside = value[(time >= start) & (time <= stop)]
@@ -137,6 +160,28 @@ def tracking_error(time, output, envelope, period, start, stop):
     grid, averaged_output = sliding_average(time, output, period, start, stop)
     _, averaged_envelope = sliding_average(time, envelope, period, start, stop)
     return float(np.abs(averaged_output - averaged_envelope).max())
+
+
+def duty_cycles(time, value, threshold, period, start, stop):
+    """The fraction of each whole period spent above threshold. Periods begin 1 ns before the first rising crossing
+    after start, so that each holds one whole pulse."""
+    first = crossing(time, value, threshold, "rise", start, stop) - 1e-9
+    count = int(np.floor((stop - first) / period + 1e-9))
+    if count < 2:
+        raise MeasureError(f"the window holds fewer than two whole periods of {period:.4g} s after the first pulse")
+    time, value, _, _ = _window(time, value, start, stop)
+    edges = first + period * np.arange(count + 1)
+    fine = np.linspace(edges[0], edges[-1], count * 2000 + 1)
+    above = (np.interp(fine, time, value) > threshold).astype(float)
+    return above[:-1].reshape(count, 2000).mean(axis=1)
+
+
+def alternation(duties):
+    """Mean change of duty from one period to the next; a subharmonic shows as a large one."""
+    duties = np.asarray(duties, dtype=float)
+    if len(duties) < 2:
+        raise MeasureError("alternation needs two periods or more")
+    return float(np.abs(np.diff(duties)).mean())
 
 
 def count_turn_ons(time, value, threshold, start=None, stop=None):
