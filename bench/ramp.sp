@@ -34,6 +34,9 @@ Rcontrol control_esr vssa 1
 
 * The ramp's top is read just before each clock edge, whose feedthrough kicks it, and its
 * bottom during each reset, over the four periods after the amplitude loop has settled.
+* A femtofarad on every node keeps the comparator's snap from running a Newton iteration to NaN,
+* which stopped one mismatch sample in 120 at slow_cold.
+.option cshunt=1e-15
 .tran 0.1n 303n 0 0.25n
 .control
 save v(ramp) v(vdda)
