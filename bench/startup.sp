@@ -2,7 +2,8 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope=1.65 enable_at=50n measure_stop=2.1u
+* The slowest start, 1.55 us at slow_hot, leaves 0.25 us in the band before the end.
+.param envelope=1.65 enable_at=50n measure_stop=1.8u
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0

@@ -3,7 +3,7 @@
 .include board.sp
 
 * Each plateau lasts 0.6 us, so that its last 150 ns give the settled error and ripple at 0.6 and 2.2 V.
-.param envelope_low=0.6 envelope_high=2.2 step_at=0.3u fall_at=0.9u second_step_at=1.5u measure_stop=1.9u
+.param envelope_low=0.6 envelope_high=2.2 step_at=0.3u fall_at=0.9u second_step_at=1.5u measure_stop=1.75u
 .param start_envelope={envelope_low}
 .include settled.sp
 
@@ -21,8 +21,9 @@ Xchip VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB modulator
 Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 + SUPPLY_CONTROL SUPPLY_POWER ENV_SOURCE CLK_SOURCE EN_SOURCE BB_EN_SOURCE OUT board
 
-* The buck-alone step at fast_cold stopped in the low Schottky clamp with the shared truncation tolerance of 20.
-.option trtol=7
+* The buck-alone step at fast_cold stopped in the low Schottky clamp without a shunt capacitance. A femtofarad on every
+* node lets it through at the shared truncation tolerance, which a tolerance of 7 did at 2.4 times the CPU time.
+.option cshunt=1e-15
 .tran 0.05n {measure_stop} 0 0.15n
 .control
 save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.xbb.lwire)

@@ -123,6 +123,18 @@ within 42 ns.
 decks at fast_cold stopped with 'timestep too small' in a clamp diode as LX commutated. Fix: a cap of 0.15 ns, with
 which all 20 whole-loop runs finish (schematic, signoff run), at 195 to 265 CPU seconds a simulated microsecond.
 
+**The step deck's truncation tolerance cost most of the CPU budget.** The buck-alone step at fast_cold stopped in the
+low Schottky clamp at the shared truncation tolerance of 20, and a tolerance of 7 let it through, but the step deck
+then took 433 to 531 CPU seconds a simulated microsecond against 250 to 290 for the other whole-loop decks in the
+same sign-off run, 62 of its 212 CPU-minutes. Fix: a shunt capacitance of 1 fF on every node and the shared
+tolerance. The fast_cold step then finishes with the same rise (30.95 ns), assist ratio (1.59) and switch stress
+(4.167 and 4.204 V) as with the tolerance of 7 (single runs outside CI, bang-bang block extracted).
+
+**A ramp mismatch sample stopped at the comparator's snap.** One of the ramp deck's 120 samples (slow_cold, seed 24)
+stopped with 'timestep too small' 272 ns in, as the PWM comparator's Schmitt trigger switched. A step cap of 0.1 ns,
+a truncation tolerance of 7, trapezoidal integration or a shunt capacitance of 1 fF each let that sample through.
+Fix: the shunt capacitance, which costs nothing; the 60 samples at slow_cold and tt then all finished (signoff sim).
+
 **Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter
 mismatch, since the kit's devices inside are subcircuits themselves. Fix: the unit takes a units parameter that
 sets m on its two devices.
@@ -136,14 +148,36 @@ array's current then fell 10.7 % over its first 150 ns at slow_hot, because the 
 as the output nears 2.1 V, and a wider source (560 um) at 6.7 mA fell 10.8 %. Fix: units of 6.2 mA, a replica of
 1/62 of a unit, which fall 9.6 % at slow_hot (schematic, signoff sim of bench bangbang at each corner).
 
-**Mismatch runs of the trip deck stopped with 'timestep too small'.** The stops come as the comparator's last stage
-snaps, though ngspice names VDDA as the node in trouble. With the step at 5 ns, 4 to 17 of 30 samples stopped, whatever the tolerances, integration order, solver or shunt capacitance. Wire loads on the
-comparator's last three nets and a 1 ns step cap bring it to 1 or 2 of 30, and a plain inverter in place of the
-Schmitt trigger did no better. It is still open and listed.
+**Mismatch runs of the trip deck stopped with 'timestep too small'.** The stops came as the comparator's last stage
+snapped, though ngspice named VDDA as the node in trouble. With the step at 5 ns, 4 to 17 of 30 samples stopped,
+whatever the tolerances, integration order, solver or shunt capacitance, and wire loads with a 1 ns step cap left 1 or
+2 of 30. Two things stopped it. The Schmitt trigger after the third stage snapped in about 0.1 ns, and a Newton
+iteration that crossed that whole decision in one long step ran to NaN. A plain inverter follows the third stage now,
+since the hysteresis switch already turns a slow crossing into one clean edge, and the deck caps its steps at 0.7 ns.
+The array's 100 mA edges were the other place where samples stopped, so the deck holds BB_EN low and reads the trip
+where the comparator's output rises, about 1 ns before the array would reach 40 mA. All 120 samples then give a
+value (signoff run, bench trip, in the README).
+
+**Offset sink out of saturation at 0.6 V.** At a 0.6 V envelope the divided envelope puts the offset sink's drain at
+0.25 to 0.27 V, and the first sink, 6 by 20 um, stayed saturated only down to 0.35 V, so the offset fell at the low
+end. Fix: sink and reference of 40 by 10 um, saturated down to 0.2 V. The trip deck prints the drain voltage at the
+0.6 V trip, 0.20 to 0.27 V over the corners and samples.
 
 **Limit cycle of the array and the buck at 2.2 V.** After the 0.6 to 2.2 V step the output fell 110 to 150 mV below
 the envelope each time the array turned off, and the array turned on again every 50 ns. The hold-off and the
 hand-over entries under Loop over its range take it up.
+
+Bang-bang layout
+----------------
+
+**Extraction of every finger was slow.** The extracted netlist gives each finger its own transistor, 1518 in all.
+The bangbang bench at tt took 145 CPU seconds with it against 5.6 with the fingers merged, and both gave 95.9 mA
+(single runs outside CI, extracted). Fix: layout/merge.py merges fingers that share all four nets into one device
+with the summed width and junctions, 76 transistors, and keeps the wiring's resistors and capacitors as extracted.
+Both configurations simulate the merged netlist, which make extraction writes before the sign-off runs.
+
+**Tap contacts too near the Activ edge.** DRC found the taps' last contacts enclosed by less Activ than the kit's
+Cnt.c rule asks, 0.07 um. Fix: contacts start 0.2 um in and the last one stays 0.07 um inside.
 
 Loop over its range
 -------------------
@@ -203,6 +237,94 @@ the steady deck still starts up to 50 mV off at slow_cold and measures from 0.4 
 last 200 ns, so a 20 mV, 500 ns tail that truly enters the band near 690 ns read 479 ns. Fix: the level comes from
 the last 300 ns, the last two 100 ns must agree within a quarter of the band, what is left of an exponential tail
 is added, and the deck keeps 1.4 us after the step. The known-answer test with that tail reads 703 ns.
+
+Mismatch
+--------
+
+Three blocks' matching reaches a row, and each has a bench with 30 samples at every corner in the sign-off run: the
+bang-bang comparator with its dividers and offset resistors (trip), the OTA with its two type-III networks
+(regulation_mismatch, a DC operating point at 0.6, 1.4 and 2.2 V) and the ramp's replica against the main ramp
+(ramp_amplitude, which holds the PWM gain within the plan's 4 to 5). The dead-time chain sets two rows with 77 ps of
+margin at fast_cold, so we ran the driver bench with 30 samples at fast_cold and slow_hot outside CI (signoff sim
+of a scratch configuration, schematic): the dead times moved by 1.6 to 4.5 ps sigma, 0.377 to 0.382 ns rising and
+0.395 to 0.406 ns falling at fast_cold, and stay inside 0.3 to 1.0 ns. We did not run the others. The PWM comparator's
+and the feedforward pair's offsets sit behind the integrator, which removes them at DC, and the array's current sums
+16 units, so a unit's mismatch moves it by a quarter of its own.
+
+Crossed corners
+---------------
+
+We ran each block's shortest bench once at four crossings of the specification's ranges, outside CI: slow devices
+at 3.6 V and -20 C (slow_cold_high), fast devices at 3.0 V and 85 C (fast_hot_low), fast devices with wcs passives
+at 3.6 V and -20 C (fast_wcs), and slow devices with bcs passives at 3.0 V and 85 C (slow_bcs). The blocks are the
+schematic's and the bang-bang block the merged extraction, in single ngspice runs without mismatch. The steady deck
+ran 2.1 us and was read over its last 0.5 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - slow_cold_high
+     - fast_hot_low
+     - fast_wcs
+     - slow_bcs
+   * - dead time rising, falling (ns)
+     - 0.3 to 1.0
+     - 0.517, 0.527
+     - 0.534, 0.559
+     - 0.380, 0.400
+     - 0.708, 0.727
+   * - peak PMOS, NMOS switch voltage, driver bench (V)
+     - 4.0 at fast_cold
+     - 4.026, 3.531
+     - 3.312, 2.944
+     - 3.996, 3.553
+     - 3.348, 2.934
+   * - OTA phase margin (degrees)
+     - 60
+     - 80.2
+     - 64.0
+     - 81.5
+     - 63.3
+   * - ramp peak-to-peak over VDDA
+     - 0.20 to 0.25
+     - 0.2229
+     - 0.2202
+     - 0.2240
+     - 0.2195
+   * - OTA and network error without mismatch, largest of three levels (mV)
+     - 15
+     - 0.35
+     - 0.12
+     - 0.44
+     - 0.92
+   * - array current at 150 ns (mA), droop (%)
+     - 80, 10
+     - 96.4, 2.5
+     - 93.3, 7.1
+     - 98.5, 1.8
+     - 90.0, 7.7
+   * - trip at 0.6, 1.4, 2.2 V (mV)
+     - 40 to 120
+     - 94.3, 85.3, 84.0
+     - 94.6, 71.9, 72.7
+     - 105.2, 104.7, 95.8
+     - 78.9, 71.6, 72.3
+   * - steady efficiency (%), ripple (mV), error (mV)
+     - 65, 40, 25
+     - 75.2, 24.0, 7.3
+     - 78.1, 18.4, 2.2
+     - 76.0, 23.6, 6.1
+     - 76.8, 17.3, 1.8
+
+No block stopped working at a crossing. Two things missed. The PMOS switch sees 4.03 V in the driver bench with slow
+devices at 3.6 V and -20 C, 0.03 V over the stress limit that the specification states at fast_cold and that stays
+open there (Switch stress below). The 0.9 us steady deck of CI read 60 mV of error and 78 mV of ripple at
+slow_cold_high and 51 and 103 mV at fast_hot_low, because its settled start is tabled by supply for the locked
+corners and began 100 to 170 mV off, which the loop's slow pole near 300 ns removes only by about 1.2 us. That is a
+limit of the deck's start, not of the circuit, and the 2.1 us runs above meet every steady row; a product start-up
+from EN is the startup deck's case.
 
 Switch stress
 -------------
