@@ -22,7 +22,7 @@ Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 + SUPPLY_CONTROL SUPPLY_POWER ENV_SOURCE CLK_SOURCE EN_SOURCE BB_EN_SOURCE OUT board
 
 * The buck-alone step at fast_cold stopped in the low Schottky clamp without a shunt capacitance. A femtofarad on every
-* node lets it through at the shared truncation tolerance, which a tolerance of 7 did at 2.4 times the CPU time.
+* node lets it through at the shared truncation tolerance, which a tolerance of 7 did at 1.9 times the CPU time.
 .option cshunt=1e-15
 .tran 0.05n {measure_stop} 0 0.15n
 .control

@@ -128,7 +128,8 @@ low Schottky clamp at the shared truncation tolerance of 20, and a tolerance of 
 then took 433 to 531 CPU seconds a simulated microsecond against 250 to 290 for the other whole-loop decks in the
 same sign-off run, 62 of its 212 CPU-minutes. Fix: a shunt capacitance of 1 fF on every node and the shared
 tolerance. The fast_cold step then finishes with the same rise (30.95 ns), assist ratio (1.59) and switch stress
-(4.167 and 4.204 V) as with the tolerance of 7 (single runs outside CI, bang-bang block extracted).
+(4.167 and 4.204 V) as with the tolerance of 7, in 297 CPU seconds against 560 (single runs of 1.9 us outside CI,
+bang-bang block extracted).
 
 **A ramp mismatch sample stopped at the comparator's snap.** One of the ramp deck's 120 samples (slow_cold, seed 24)
 stopped with 'timestep too small' 272 ns in, as the PWM comparator's Schmitt trigger switched. A step cap of 0.1 ns,
