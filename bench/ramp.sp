@@ -24,6 +24,8 @@ Xcomparator vc ramp ff fd pwm ib_cmp vdda vssa pwm_comparator
 Vvc vc vssa 0.4
 Vff ff vssa 0.686
 Vfd fd vssa {vdd/6}
+* the dead-time block's input on PWM
+Cpwm pwm vssa 26f
 
 * the other bias outputs, each into its PMOS diode
 XM_OTA ib_ota ib_ota vdda vdda sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
@@ -32,24 +34,28 @@ XM_OFS ib_ofs ib_ofs vdda vdda sg13_hv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps
 Ccontrol vdda control_esr 100p
 Rcontrol control_esr vssa 1
 
+* The amplitude loop starts where it settles at the supply, as in the whole-loop decks, and is read from
+* its eighth period on.
+.param settled_control = {vdd < 3.15 ? 1.0 : (vdd > 3.45 ? 0.895 : 0.945)}
+.ic v(ramp)={vdd/4.5} v(xramp.replica)={vdd/4.5} v(xramp.peak)={vdd/4.5} v(xramp.control)={settled_control}
+
 * The ramp's top is read just before each clock edge, whose feedthrough kicks it, and its
-* bottom during each reset, over the four periods after the amplitude loop has settled.
-* A femtofarad on every node keeps the comparator's snap from running a Newton iteration to NaN,
-* which stopped one mismatch sample in 120 at slow_cold.
-.option cshunt=1e-15
-.tran 0.1n 303n 0 0.25n
+* bottom during each reset, over four periods.
+* The comparator's snap into an unloaded PWM node stopped mismatch samples with 'timestep too small'.
+.option cshunt=1e-15 method=trap
+.tran 0.1n 223n 0 0.25n
 .control
 save v(ramp) v(vdda)
 run
 let swing = 0
-foreach edge 222n 242n 262n 282n
+foreach edge 142n 162n 182n 202n
   let top_at = $edge + 20n
   let reset_end = $edge + 4n
   meas tran top find v(ramp) at=top_at > /dev/null
   meas tran bottom min v(ramp) from=$edge to=reset_end > /dev/null
   let swing = swing + (top - bottom)/4
 end
-meas tran supply avg v(vdda) from=222n to=302n > /dev/null
+meas tran supply avg v(vdda) from=142n to=222n > /dev/null
 let ramp_pp_v = swing
 let ramp_ratio = swing/supply
 echo "ramp_pp_v = $&ramp_pp_v"

@@ -2,7 +2,7 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-.param envelope_low=0.8 envelope_high=2.2 sine_at=0.1u measure_start=1.1u measure_stop=2.1u
+.param envelope_low=0.8 envelope_high=2.2 sine_at=0 measure_start=1.0u measure_stop=2.0u
 .param start_envelope={envelope_low}
 .include settled.sp
 

@@ -2,7 +2,8 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-* The slowest start, 1.55 us at slow_hot, leaves 0.25 us in the band before the end.
+* The slowest start, 1.55 us at slow_hot, leaves 0.25 us in the band before the end. A start slower than about
+* 1.75 us reads as a failure here, which is tighter than the 2 us row.
 .param envelope=1.65 enable_at=50n measure_stop=1.8u
 
 Vsupply SUPPLY 0 {vdd}
