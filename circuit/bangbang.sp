@@ -30,10 +30,13 @@ XM_OFFSET_SINK env_input offset_ref VSSA VSSA sg13_hv_nmos w=40u l=10u ng=4 as=1
 * Each turn-off charges HOLD, which then runs down over about 300 ns. Until it does, 4 uA more flow in the offset
 * resistors while the comparator is off, which lifts the trip point by about 160 mV at the output, so that the dip
 * while the buck takes the load over cannot turn the array on again.
-XM_HOLD_CHARGE hold sharp VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges 0.22 pF within the array's on-time
+* The timer takes its gates from NAND, which moves only once the decision is complete. Taken from the third
+* stage's inverter, it charged while a slow crossing was half way, the sink pulled env_input down, and the
+* comparator gave up and tried again up to 300 ns later.
+XM_HOLD_CHARGE hold nand VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges 0.22 pF within the array's on-time
 XM_HOLD_DISCHARGE hold offset_ref VSSA VSSA sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 2 uA, a copy of the offset sink
 XC_HOLD_TIMER hold VSSA cap_cmim w=12.1u l=12.1u $ 0.22 pF, 300 ns at 2 uA down to the switch threshold
-XM_HOLD_GATE env_input sharp hold_gate VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM_HOLD_GATE env_input nand hold_gate VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM_HOLD_SWITCH hold_gate hold hold_sink VSSA sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM_HOLD_SINK hold_sink offset_ref VSSA VSSA sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=104.5u pd=83.04u $ 4 uA, two offset sinks
 

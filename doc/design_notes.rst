@@ -131,10 +131,12 @@ tolerance. The fast_cold step then finishes with the same rise (30.95 ns), assis
 (4.167 and 4.204 V) as with the tolerance of 7, in 297 CPU seconds against 560 (single runs of 1.9 us outside CI,
 bang-bang block extracted).
 
-**A ramp mismatch sample stopped at the comparator's snap.** One of the ramp deck's 120 samples (slow_cold, seed 24)
-stopped with 'timestep too small' 272 ns in, as the PWM comparator's Schmitt trigger switched. A step cap of 0.1 ns,
-a truncation tolerance of 7, trapezoidal integration or a shunt capacitance of 1 fF each let that sample through.
-Fix: the shunt capacitance, which costs nothing; the 60 samples at slow_cold and tt then all finished (signoff sim).
+**Ramp mismatch samples stopped at the comparator's snap.** One to two of the ramp deck's 120 samples stopped with
+'timestep too small' as the PWM comparator's Schmitt trigger switched, at 4 to 297 ns, under gear and trapezoidal
+integration and with a 1 fF shunt on every node. A step cap of 0.1 ns, a truncation tolerance of 7 or a reltol of
+1e-4 let the stopped samples through at 1.5 to 3.7 times the CPU time, and a 10 fF shunt moved the ramp's amplitude
+by 3 %. The deck had left PWM unloaded. Fix: PWM carries the dead-time block's 26 fF, as in the product, and all 120
+samples finish (signoff sim of bench ramp, schematic, 0.2168 to 0.2304).
 
 **Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter
 mismatch, since the kit's devices inside are subcircuits themselves. Fix: the unit takes a units parameter that
@@ -163,6 +165,14 @@ value (signoff run, bench trip, in the README).
 0.25 to 0.27 V, and the first sink, 6 by 20 um, stayed saturated only down to 0.35 V, so the offset fell at the low
 end. Fix: sink and reference of 40 by 10 um, saturated down to 0.2 V. The trip deck prints the drain voltage at the
 0.6 V trip, 0.20 to 0.27 V over the corners and samples.
+
+**A trip point that moved with the time step.** In one fast_cold mismatch sample the trip at 2.2 V read 54.7, 67.7
+and 84.4 mV with step caps of 0.7, 0.35 and 1 ns, and at 1.4 V 56.4 and 71.4 mV; 57 of the 360 readings of the 120 samples moved
+by more than 2 mV between 0.7 and 1 ns (trip deck, extracted, outside CI). The hold-off timer took its gates from the
+inverter after the third stage. On a slow crossing that inverter sat half way for tens of nanoseconds, the timer
+charged, its 4 uA sink pulled env_input down by up to 150 mV, and the comparator gave up and tried again some 300 ns
+later. Fix: the timer's gates come from the NAND, which moves only once the decision is complete and only while EN
+and BB_EN are high. A fast_cold sample on the schematic then reads within 0.1 mV at all three caps.
 
 **Limit cycle of the array and the buck at 2.2 V.** After the 0.6 to 2.2 V step the output fell 110 to 150 mV below
 the envelope each time the array turned off, and the array turned on again every 50 ns. The hold-off and the
