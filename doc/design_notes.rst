@@ -156,7 +156,8 @@ snapped, though ngspice named VDDA as the node in trouble. With the step at 5 ns
 whatever the tolerances, integration order, solver or shunt capacitance, and wire loads with a 1 ns step cap left 1 or
 2 of 30. Two things stopped it. The Schmitt trigger after the third stage snapped in about 0.1 ns, and a Newton
 iteration that crossed that whole decision in one long step ran to NaN. A plain inverter follows the third stage now,
-since the hysteresis switch already turns a slow crossing into one clean edge, and the deck caps its steps at 0.7 ns.
+since the hysteresis switch already turns a slow crossing into one clean edge, and the deck caps its steps at 0.7 ns
+(1 ns once the hold-off race below was mended).
 The array's 100 mA edges were the other place where samples stopped, so the deck holds BB_EN low and reads the trip
 where the comparator's output rises, about 1 ns before the array would reach 40 mA. All 120 samples then give a
 value (signoff run, bench trip, in the README).
