@@ -8,23 +8,24 @@ Supply Modulator for Linear Wideband RF Power Amplifiers, R. Turkson, Texas A&M 
 4.8) to sg13_hv devices, a 3.3 V supply and 50 MHz switching, where hv gate charge makes faster switching costly.
 
 ```
- ENV --+-----------------> bangbang: ENV/2 against FB/2, 80 mV offset, NAND with EN and BB_EN, 16 x 6.2 mA -----> BB
+ ENV --+-----------------> bangbang: ENV/2 against FB/2, 80 mV offset, 300 ns hold-off, NAND with EN and BB_EN, 16 x 6.2 mA --> BB
        |
        +--> compensation (ENV side) --+
        |                              v
        |                           +-----+ VC  +----------------+ PWM +-----------+   +----------+  +--------+
        |   +-> compensation ------>| OTA |---->| pwm_comparator |---->| dead_time |-->| drivers  |->|switches|--> LX
        |   |   (FB side)           +-----+     |  ramp pair     |     +-----------+   +----------+  +--------+
-       +---|--> feedforward: 0.416 ENV, lead ->|  feedforward   |        LX -> 470 nH -> OUT, 4.7 nF, 50 ohm
+       +---|--> feedforward: 0.40 ENV, lead -->|  feedforward   |        LX -> 470 nH -> OUT, 4.7 nF, 50 ohm
            |    FB high-pass --------------->  |  pair          |
            +-- FB                              +----------------+
                CLK --> ramp (one-shot reset, amplitude loop) --^        IREF --> bias --> OTA, comparator, bangbang
 ```
 
 The loop has three paths into the PWM comparator. A balanced type-III network around a two-stage OTA integrates ENV
-less the output, a second input pair of the comparator adds 0.416 ENV (with a 75 ns lead for the output filter's
+less the output, a second input pair of the comparator adds 0.40 ENV (with a 75 ns lead for the output filter's
 lag) so that the duty cycle follows the envelope at once, and the same pair subtracts a high-pass copy of the
-output, which damps the LC resonance. The ramp's amplitude is held to a fixed fraction of VDDA, so the PWM gain
+output, which damps the LC resonance. After each turn-off the bang-bang comparator holds its trip point about 160 mV
+higher for 300 ns, so that the buck takes the load over before the array may fire again. The ramp's amplitude is held to a fixed fraction of VDDA, so the PWM gain
 stays near 4.6 at every corner. The plan, its review and the averaged model are in doc/design_review.rst and design/loop.py.
 
 ## Ports
@@ -32,7 +33,7 @@ stays near 4.6 at every corner. The plan, its review and the averaged model are 
 | port | kind | description |
 |---|---|---|
 | VDDA, VSSA | supply | control blocks |
-| VDDP, VSSP | supply | power stage and bang-bang array, 220 pF of hv MOS decoupling between them |
+| VDDP, VSSP | supply | power stage and bang-bang array, four pads each, 880 pF of hv MOS decoupling between them |
 | ENV | analog in | envelope, 0.6 to 2.2 V |
 | CLK | digital in, VDDA levels | 50 MHz clock |
 | IREF | current in | 20 uA reference, sunk by the bias block |
@@ -43,58 +44,87 @@ stays near 4.6 at every corner. The plan, its review and the averaged model are 
 
 ## Results
 
-Every figure below is from the schematic: `signoff run signoff/tuprise.toml` (the `make test` of CI) on this
-commit, at the four locked corners (tt 3.3 V 27 C, slow_hot 3.0 V 85 C, slow_cold 3.0 V -20 C, fast_cold 3.6 V
--20 C). The project's own rows follow the specification's. Rows stated at one corner are judged there only, and the
-other corners are printed for reference. signoff/pending lists what is open.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 5222d93, the last to change a circuit
+or a deck: `signoff run signoff/tuprise.toml` at the four locked corners (tt 3.3 V 27 C, slow_hot 3.0 V 85 C, slow_cold 3.0 V -20 C,
+fast_cold 3.6 V -20 C), which ended SIGNOFF OPEN, and `signoff run signoff/bangbang.toml`, which ended SIGNOFF PASS.
+Every whole-loop and trip figure simulates the bang-bang block's merged extraction with the schematics of the other
+blocks (extracted, in the table); the driver, OTA, ramp and mismatch benches simulate schematics alone. Rows stated
+at one corner are judged there only. Where a row has samples, the cell gives the range of all 30 samples, or of all
+90 readings for the trip's three levels. The two range rows give the 0.6 V end and then the 2.2 V end. signoff/pending
+lists what is open, with its reason.
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | status |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | netlist, status |
 |---|---|---|---|---|---|---|
-| regulation | ≤ 25 mV | 5.942 | 1.196 | 18.57 | 3.425 | met |
-| efficiency | ≥ 65 % | 77.79 | 77.46 | 79.96 | 76.44 | met |
-| ripple | ≤ 40 mV | 30.56 | 21.17 | 36.92 | 32.54 | met |
-| quiescent | ≤ 1500 uA, tt | 1118 | 1093 | 1080 | 1156 | met (tt row) |
-| rise | ≤ 150 ns | 33.88 | 37.06 | 37.62 | 32.28 | met |
-| overshoot | ≤ 15 % | 2.624 | 1.409 | 2.244 | 9.509 | met |
-| settling | ≤ 1000 ns | 774.4 | 764 | 856.4 | 546.7 | met |
-| tracking | ≤ 100 mV | 63.83 | 76.82 | 70.3 | 60.56 | met |
-| startup | ≤ 2000 ns | 1121 | 1419 | 1405 | 893.1 | met |
-| array_current | ≥ 80 mA | 99.27 | 92.43 | 92.7 | 104.4 | met |
-| array_droop | ≤ 10 % | 6.781 | 9.573 | 7.605 | 7.538 | met |
-| bang_bang_assist | ≥ 1.3 | 1.495 | 3.156 | 2.98 | 1.532 | met |
-| ota_phase_margin | ≥ 60 degrees | 72.41 | 72.97 | 79.88 | 69.9 | met |
-| dead_time_rising | 0.3 to 1.0 ns | 0.5077 | 0.7072 | 0.6037 | 0.3821 | met |
-| dead_time_falling | 0.3 to 1.0 ns | 0.5244 | 0.7255 | 0.6196 | 0.4007 | met |
-| switch_stress_pmos | ≤ 4.0 V, fast_cold | 4.146 | 3.752 | 3.799 | 4.349 | missed, pending |
-| switch_stress_nmos | ≤ 4.0 V, fast_cold | 4.031 | 3.796 | 3.806 | 4.295 | missed, pending |
-| efficiency_typical (stretch) | ≥ 80 %, tt | 77.79 | 77.46 | 79.96 | 76.44 | missed (stretch, gates nothing) |
-| trip | 40 to 120 mV, 30 samples at tt | 72.6 to 89.1 in 28 samples | | | | open: 2 samples stop in ngspice |
-| model_agreement | ≤ 15 % | | | | | open: no model yet |
-| two_tone (stretch) | ≤ 50 mV | | | | | not measured: no model yet |
+| regulation_typical | ≤ 25 mV, tt | 2.81 |  |  |  | extracted, met |
+| regulation | ≤ 25 mV | 2.81 | 10.5 | 11.2 | 0.126 | extracted, met |
+| efficiency | ≥ 65 % | 77.8 | 77.8 | 80.0 | 76.6 | extracted, met |
+| ripple | ≤ 40 mV | 25.2 | 27.5 | 29.8 | 26.1 | extracted, met |
+| rise | ≤ 150 ns | 34.0 | 36.6 | 37.1 | 31.2 | extracted, met |
+| overshoot | ≤ 15 % | 2.16 | 1.91 | 2.09 | 9.05 | extracted, met |
+| settling | ≤ 1000 ns | 673.0 | 785.0 | 765.5 | 149.7 | extracted, met |
+| tracking | ≤ 100 mV | 71.0 | 85.8 | 79.8 | 62.6 | extracted, met (BB_EN high) |
+| trip | 40 to 120 mV, 30 samples | 75.2 to 95.1 | 83.5 to 103.4 | 82.2 to 101.0 | 67.1 to 87.4 | extracted, met, 120 samples |
+| quiescent | ≤ 1500 uA, tt | 1094 |  |  |  | extracted, met |
+| startup | ≤ 2000 ns | 1171 | 1545 | 1515 | 850.7 | extracted, met |
+| model_agreement | ≤ 15 % |  |  |  |  | not measured, open: no model yet |
+| two_tone | ≤ 50 mV (stretch) |  |  |  |  | not measured: no model yet |
+| efficiency_typical | ≥ 80 %, tt (stretch) | 77.8 |  |  |  | extracted, missed (stretch, gates nothing) |
+| array_current | ≥ 80 mA | 95.9 | 89.3 | 90.0 | 100.1 | extracted, met |
+| array_droop | ≤ 10 % | 1.81 | 6.43 | 3.63 | 1.03 | extracted, met |
+| bang_bang_assist | ≥ 1.3 | 1.62 | 2.6 | 2.5 | 1.55 | extracted, met |
+| hand_over | ≤ 1 | 0 | 2 | 0 | 0 | extracted, missed at slow_hot, open |
+| regulation_range | ≤ 25 mV | 27.5, 55.5 | 33.3, 69.5 | 16.8, 43.5 | 20.6, 40.9 | extracted, missed, open |
+| ripple_range | ≤ 40 mV | 269.3, 33.5 | 30.3, 29.8 | 22.2, 18.3 | 296.4, 37.7 | extracted, missed at tt and fast_cold, open |
+| settling_fast | ≤ 600 ns | 673.0 | 785.0 | 765.5 | 149.7 | extracted, missed at three corners, open |
+| ota_phase_margin | ≥ 60 degrees | 72.2 | 73.0 | 79.9 | 70.2 | schematic, met |
+| dead_time_rising | 0.3 to 1.0 ns | 0.507 | 0.709 | 0.605 | 0.379 | schematic, met |
+| dead_time_falling | 0.3 to 1.0 ns | 0.525 | 0.728 | 0.621 | 0.4 | schematic, met |
+| switch_stress_pmos | ≤ 4.0 V, fast_cold |  |  |  | 4.17 | extracted, missed, open |
+| switch_stress_nmos | ≤ 4.0 V, fast_cold |  |  |  | 4.2 | extracted, missed, open |
+| regulation_mismatch | ≤ 15 mV, 30 samples | 0.0781 to 10.9 | 0.0303 to 11.2 | 0.0876 to 10.4 | 0.0591 to 10.7 | schematic, met, 120 samples |
+| ramp_amplitude | 0.20 to 0.25, 30 samples | 0.2176 to 0.2287 | 0.2178 to 0.2299 | 0.2183 to 0.2304 | 0.2168 to 0.2284 | schematic, met, 120 samples |
 
-The 0.6 to 2.2 V step at tt, with the bang-bang source and then without it, and the 1 MHz sine at tt (schematic,
-same run, drawn by `make figures`):
+The bang-bang block alone (signoff/bangbang.toml, same run) has no DRC error, matches in LVS (128 devices and 11
+ports), carries 4911 fF of extracted wiring and gives an array current of 89.3 to 100.1 mA over the four corners,
+against 80 mA. The planted faults are caught. With the OTA's Miller zero resistor shorted, ota_phase_margin reads
+33.7 to 38.0 degrees. With a dead-time NOR input tied, dead_time_rising reads 0.012 to 0.055 ns. A broken
+common-centroid connection fails LVS.
+
+The sign-off runs took 197.9 CPU-minutes on an 8-core machine (195.3 and 2.7, children included, by GNU time), of
+which the whole-loop decks took 152. That is over the plan's 180 (aim 150), and it stays open in signoff/pending as
+cpu_budget. The run before, with slightly longer decks, took 187.9 on the same machine.
+
+Open, and listed in signoff/pending with their best figures and attempts: regulation and ripple at the ends of the
+range after large steps (the integrator's wind-up, and pulse skipping at 0.6 V after a fall at tt and fast_cold),
+hand-over at slow_hot, settling_fast, the switch stress at fast_cold and the CPU budget. The real-number model, with
+model_agreement, the two-tone stretch row and the fourth planted fault, is not built yet. Crossed corners, run once
+outside CI, are in doc/design_notes.rst.
+
+The 0.6 to 2.2 V step at tt, with the bang-bang source and then without it, and the 1 MHz sine at tt (extracted,
+same run, drawn by `make figures`), and the bang-bang block's layout (drawn by `make picture`):
 
 ![step](doc/step_tt.png)
 ![sine](doc/sine_tt.png)
-
-After the first step the bang-bang source and the buck fall into a limit cycle at 2.2 V, from about 470 ns until the
-envelope falls at 800 ns: the array turns on every 50 ns and carries part of the load. No row measures it, and it is
-open in signoff/pending.
+![layout](doc/bangbang_layout.png)
 
 ## Using it
 
-The project needs these tools on the machine: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the
-packages in requirements.txt (numpy, scipy, matplotlib and pytest, from PyPI), and `signoff`, the sign-off command,
-which judges every row of the specification over the corners. Only a `signoff run` whose last line reads
+The project needs these tools on the machine: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the
+kit's PCells, GNU time, Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib and pytest, from
+PyPI), and `signoff`, the sign-off command, which judges every row of the specification over the corners, and DRC,
+LVS and extraction of the drawn block. Only a `signoff run` whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that the rows in signoff/pending are still open.
 
-    make step      # the 0.6 to 2.2 V step at the typical corner, with its figures
-    make test      # the measurement library's tests, then signoff run, the open items and the CPU log
+    make step        # the 0.6 to 2.2 V step at the typical corner, with its figures
+    make layout      # build/layout/bangbang.gds from layout/bangbang.py
+    make extraction  # the bang-bang block's extraction, with its parallel fingers merged
+    make test        # the measurement library's tests, then signoff run on both configurations, the open items
+                     # and the CPU log
 
-`make model` prints the averaged model's predictions at every corner, and `make figures` draws the step and sine
-plots below from the raw files of the last `make test`. CI runs `.ci/run`, which installs the Python
-packages and calls `make test`.
+`make model` prints the averaged model's predictions at every corner, `make figures` draws the step and sine
+plots above from the raw files of the last `make test`, and `make picture` draws doc/bangbang_layout.png from the
+GDS. CI runs `.ci/run`, which installs GNU time and the Python packages, checks for the tools above and calls
+`make test`.
 
 ## Layout of the project
 
@@ -104,6 +134,7 @@ packages and calls `make test`.
 | bench/ | ngspice decks: the board model, one deck for each whole-loop figure, block benches |
 | tuprise/ | the measurement library: raw file reader, waveform figures, the benches' post steps |
 | design/ | loop.py, the averaged loop model |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest cases of the measurement library, with their synthetic waveforms in tests/cases/ |
-| doc/ | design review, design notes and the model's plots |
+| layout/ | the bang-bang block's layout script, its picture and the finger merge of its extraction |
+| signoff/ | the two sign-off configurations (whole modulator, drawn bang-bang block), the locked limits, the open items |
+| tests/ | pytest cases, their synthetic waveforms in tests/cases/, the planted faults in tests/faults/ |
+| doc/ | design review, design notes, the model's plots, the step and sine at tt and the layout picture |
