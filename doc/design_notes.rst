@@ -138,6 +138,14 @@ integration and with a 1 fF shunt on every node. A step cap of 0.1 ns, a truncat
 by 3 %. The deck had left PWM unloaded. Fix: PWM carries the dead-time block's 26 fF, as in the product, and all 120
 samples finish (signoff sim of bench ramp, schematic, 0.2168 to 0.2304).
 
+**The sign-off run over its CPU budget, open.** The first run of this loop with the drawn block took 211.9
+CPU-minutes on an 8-core machine, 62 of them in the step deck at a truncation tolerance of 7. With the step deck at the
+shared tolerance and 1.75 us and the start-up deck at 1.8 us, the next took 187.9.
+With the trip deck at 1 ns steps, the ramp deck at 223 ns and the sine deck at 2.0 us, the last took 197.9, because
+the same decks ran a fifth slower per simulated microsecond on that day (steady 313 against 188 CPU seconds a
+microsecond). The whole-loop decks, 8.45 us a corner, take about three quarters. Shorter plateaus or a shorter
+stability deck would move the open range and settling rows, so we left them. Open as cpu_budget.
+
 **Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter
 mismatch, since the kit's devices inside are subcircuits themselves. Fix: the unit takes a units parameter that
 sets m on its two devices.
@@ -208,7 +216,9 @@ stability step 26 % of overshoot, against 15 % allowed. Six times C2 stopped the
 overshot 37 % at fast_cold, and 2.5 times R3 changed nothing. Fix kept: C2 as it was, and a 0.48 pF capacitor from FD
 to VSSA that keeps a third of the ripple off the derivative path. It overshoots 9.2 % at fast_cold and stops
 skipping after the fall at slow_hot, but at tt the loop still skips for 500 ns after the fall (fall deck, 2.2 to 0.6
-V at 0.1 us). Open, in signoff/pending under ripple_range.
+V at 0.1 us). In the sign-off run of 5222d93 the step deck reads 269 and 296 mV of ripple at the end of the 0.6 V
+plateau at tt and fast_cold, and 18 to 38 mV at the other six ends (extracted). Open, in signoff/pending under
+ripple_range.
 
 **A slow mode of 400 ns from the derivative path's reference.** The high-pass returned to a divider reference of
 8.3 kohm and 10 pF. A 1.6 V output step pushed 1.5 pC through the high-pass capacitor into it, lifting it by 150 mV,
@@ -220,7 +230,8 @@ kohm high-pass resistor, with 30 uA setting FD at 0.55 V.
 
 **Integrator wind-up after large steps, open.** After the 0.6 to 2.2 V step the averaged output stays 36 to 50 mV
 high at the end of a 0.6 us plateau at every corner, and after the fall back it stays 60 to 80 mV low at tt
-(step and fall decks). The integrator takes in the error of the step's rise, where the output cannot follow the
+(step and fall decks, schematic). In the sign-off run of 5222d93 the plateaus' ends read 40.9 to 69.5 mV at 2.2 V
+and 16.8 to 33.3 mV at 0.6 V (extracted). The integrator takes in the error of the step's rise, where the output cannot follow the
 envelope's 20 ns edge, and gives it back through the loop's slow pole near 300 ns. The averaged model shows the
 same, +53 and -65 mV, 0.23 to 0.38 us after the steps at tt. In the model a wider VC range made it worse, narrower
 clamps helped the rise but overshot the stability step by 24 %, a faster integrator (zero at 3 MHz) cost 13 degrees
@@ -236,8 +247,9 @@ until it has, 4 uA more flow in the offset resistors while the comparator is off
 **Hand-over.** After the assisted step the array turned on six more times at tt in the landed design. A current
 sunk from the derivative node while the array is on, so that the buck's duty would rise with the array, gave three
 turn-ons; the loop repairs above gave two; the hold-off brought it to none at tt and slow_hot with three times C2.
-With the loop kept, the step deck still counts four at slow_hot, where the buck needs more than the hold-off's
-300 ns to take the load. Open under hand_over.
+With the loop kept, the step deck still counted four at slow_hot, where the buck needs more than the hold-off's
+300 ns to take the load. Once the timer took its gates from the NAND (Bang-bang controller above), the sign-off run
+of 5222d93 counts none at tt, slow_cold and fast_cold and two at slow_hot (extracted). Open under hand_over.
 
 **Decks that started far from their settled state.** The decks started with VC at 0.25 V and the integrators and
 the ramp's amplitude loop wherever the operating point left them, so the first 300 ns carried 20 to 60 mV of error
@@ -269,7 +281,8 @@ Crossed corners
 We ran each block's shortest bench once at four crossings of the specification's ranges, outside CI: slow devices
 at 3.6 V and -20 C (slow_cold_high), fast devices at 3.0 V and 85 C (fast_hot_low), fast devices with wcs passives
 at 3.6 V and -20 C (fast_wcs), and slow devices with bcs passives at 3.0 V and 85 C (slow_bcs). The blocks are the
-schematic's and the bang-bang block the merged extraction, in single ngspice runs without mismatch. The steady deck
+schematic's and the bang-bang block the merged extraction from before its hold-off timer moved to the NAND, in single
+ngspice runs without mismatch. The steady deck
 ran 2.1 us and was read over its last 0.5 us.
 
 .. list-table::

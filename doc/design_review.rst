@@ -4,8 +4,10 @@ Design review
 The plan of Tuprise was reviewed before any design work, by reading and arithmetic, for faults that a concrete case
 shows. The table keeps each finding with the fix that went into the plan or the design, the test or run that covers
 it, and what that run has shown so far. R1 to R11 are the review of the plan; R12 and R13 came from a second reading
-of the plan and the specification. "Model" marks a figure of the averaged model (design/loop.py), "schematic" one of
-an ngspice run of the transistor netlist, with the bench and corner that made it.
+of the plan and the specification; R14 to R26 follow in their own table. "Model" marks a figure of the averaged model
+(design/loop.py, `make model` of this commit), "schematic" one of an ngspice run of the transistor netlist, and
+"extracted" one of a run that simulates the bang-bang block's merged extraction with the other blocks' schematics,
+each with the bench and corner that made it. The sign-off run named here is the one in the README.
 
 .. list-table::
    :header-rows: 1
@@ -23,22 +25,22 @@ an ngspice run of the transistor netlist, with the bench and corner that made it
      - Envelope feedforward into the PWM comparator. The divider of 0.416 sets the fraction near 1.04 at tt (model), 4 %
        over the PWM gain for the switches' IR drop, and a 75 ns lead across it answers the output filter's lag.
      - sine bench, every corner; model first.
-     - Sine error 63.8 mV at tt, 76.8 slow_hot, 70.3 slow_cold, 60.6 fast_cold (schematic, signoff run, bench sine);
-       model 50.7, 53.2, 49.0, 52.9.
+     - Sine error 71.0 mV at tt, 85.8 slow_hot, 79.8 slow_cold, 62.6 fast_cold with BB_EN high (extracted, sign-off
+       run of 5222d93, bench sine); model 48.7, 59.9, 49.1, 49.2.
    * - R2
      - Feedforward through the OTA makes the OTA work at a noise gain of 10 to 45 and loses the type-III lead.
      - high
      - Balanced type-III network, feedforward in a second comparator pair, OTA of about 180 MHz with a lead zero.
      - ota bench (OTA loop gain through the real networks), every corner.
-     - OTA loop through the networks: 69.9 to 79.9 degrees, crossover 30.6 to 45.8 MHz, DC gain 75.4 to 78.2 dB,
-       slew 269 to 458 V/us (schematic, signoff run, bench ota, all four corners).
+     - OTA loop through the networks: 70.2 to 79.9 degrees, crossover 30.6 to 45.8 MHz, DC gain 75.4 to 80.2 dB,
+       slew 268 to 441 V/us (schematic, sign-off run of 5222d93, bench ota, all four corners).
    * - R3
      - With feedforward the step rings the LC, and no network held the 1.4 to 1.9 V step under 17 % overshoot.
      - high
      - Output derivative path, a cmim and rppd high-pass of 3.1 ns into the feedforward pair.
      - stability bench, every corner.
-     - Overshoot 2.6 % at tt, 1.4 slow_hot, 2.2 slow_cold, 9.5 fast_cold; settling 774, 764, 856 and 547 ns
-       (schematic, signoff run, bench stability).
+     - Overshoot 2.2 % at tt, 1.9 slow_hot, 2.1 slow_cold, 9.1 fast_cold; settling 673, 785, 766 and 150 ns
+       (extracted, sign-off run of 5222d93, bench stability).
    * - R4
      - A 6 ns slow-corner loop delay with 45 degrees of margin overshoots 15 to 21 %.
      - high
@@ -46,38 +48,40 @@ an ngspice run of the transistor netlist, with the bench and corner that made it
        (schematic, block decks while sizing, outside CI).
        The model's phase margin is in the result.
      - stability bench at the slow corners; model.
-     - Model phase margin 60 degrees at tt, 48 at slow_hot, 51 at slow_cold, 64 at fast_cold, below the 60 degrees
-       asked at the slow corners. The transistor step overshoots 1.4 to 2.2 % there (schematic, signoff run, bench
-       stability), so the model's margin is pessimistic, which the model bench will have to explain.
+     - Model phase margin 56.9 degrees at tt, 46.7 at slow_hot, 49.5 at slow_cold, 61.0 at fast_cold, below the 60
+       degrees asked except at fast_cold. The transistor step overshoots 1.9 to 2.2 % at tt and the slow corners
+       (extracted, sign-off run of 5222d93, bench stability), so the model's margin is pessimistic, which the model
+       bench will have to explain.
    * - R5
      - Switching the array's gates pulls 4 to 12 pC through VBP and cuts the current for the whole step.
      - medium
      - Gates held at VBP, a PMOS switch in each unit's drain, replica bias with a 49 pF cmim and charge cancelling.
      - bangbang bench (current at 5, 50 and 150 ns, droop), every corner.
-     - Array current 99.3, 92.4, 92.7 and 104.4 mA at 150 ns at tt, slow_hot, slow_cold and fast_cold, droop 6.8 to
-       9.6 % (schematic, signoff run, bench bangbang).
+     - Array current 95.9, 89.3, 90.0 and 100.1 mA at 150 ns at tt, slow_hot, slow_cold and fast_cold, droop 1.0 to
+       6.4 % (extracted, sign-off run of 5222d93, bench bangbang).
    * - R6
      - The rppd corner moves the designed offset by 10 %, which leaves no room in the 40 to 120 mV window.
      - medium
      - Offset of 40 mV at the comparator behind dividers of 0.5, mismatch budget of 8 mV three-sigma.
      - trip bench, 30 samples at every corner.
-     - Trip 72.6 to 89.1 mV in 28 of 30 samples at tt; two samples stop in ngspice and are open (schematic, signoff
-       run, bench trip). The corners are not run with samples, and no run without mismatch stands at each corner yet.
+     - Trip 67.1 to 103.4 mV over the 360 readings of 30 samples at each corner and three levels, none stopped
+       (extracted, sign-off run of 5222d93, bench trip). Without mismatch at four crossed corners 71.6 to 105.2 mV
+       (design notes, Crossed corners).
    * - R7
      - No loss budget; switches sized for least resistance cost 7.4 mW of gate power.
      - medium
      - Switches sized for least total loss, 3.2 and 2.2 ohm at tt. VDDA and VDDP power printed apart.
      - steady bench, every corner; driver bench.
-     - Efficiency 77.8 % at tt, 76.4 at fast_cold, with VDDA 3.69 and 4.16 mW and VDDP 66.8 and 67.4 mW (schematic,
-       signoff run, bench steady). Driver power 4.1 mW at tt, 5.3 at fast_cold, switches 3.25 and 2.15 ohm at tt
-       (bench driver).
+     - Efficiency 77.8 % at tt, 76.6 at fast_cold, with VDDA 3.61 and 4.03 mW and VDDP 66.6 and 67.1 mW (extracted,
+       sign-off run of 5222d93, bench steady). Driver power 4.1 mW at tt, 5.4 at fast_cold, switches 3.23 and 2.14 ohm
+       at tt (schematic, same run, bench driver).
    * - R8
      - The CPU budget contradicts a 30 minute CI.
      - low
      - CPU seconds for each simulated microsecond printed by every whole-loop run and logged by CI.
      - every whole-loop bench.
-     - 195 to 265 CPU seconds a simulated microsecond over all whole-loop runs; the sign-off run's spec checks took
-       1350 s on 8 cores (schematic, signoff run, CPU log).
+     - 224 to 328 CPU seconds a simulated microsecond over the whole-loop runs, 197.9 CPU-minutes for the whole
+       (sign-off run of 5222d93, CPU log; R20, R22).
    * - R9
      - A ramp charged from IREF puts the highest PWM gain at the slow corners, hidden by the supply.
      - medium
@@ -92,17 +96,16 @@ an ngspice run of the transistor netlist, with the bench and corner that made it
      - 220 pF of hv MOS decoupling with 10 um fingers, two bond wires on each power pin, Schottky clamps across both
        switches. Every whole-loop bench prints the peak drain-source and gate-source voltage of both switches.
      - every whole-loop bench, fast_cold.
-     - Peak PMOS source-drain voltage 4.35 V and NMOS drain-source 4.30 V at fast_cold in the step deck, over the 4.0
-       V asked, and 4.15 and 4.03 V at tt (schematic, signoff run, bench step). The Schottky clamps carry the step's
-       200 mA and more. Open.
+     - Peak PMOS source-drain voltage 4.17 V and NMOS drain-source 4.20 V at fast_cold in the step deck, over the 4.0
+       V asked (extracted, sign-off run of 5222d93, bench step). Open after three attempts (R21, R26).
    * - R11
      - Wind-up at EN and at the hand-over from the bang-bang source.
      - medium
      - VC clamped at about 1 V, integrators emptied while EN is low, comparator hysteresis of about 20 mV.
      - startup bench (peak inductor current and output), step bench (bang-bang turn-ons).
-     - Start-up peak inductor current 94 to 98 mA and peak output 1.652 to 1.656 V (schematic, signoff run, bench
-       startup). The step deck counts 4 to 8 turn-ons of the array: after the first step the array and the buck fall
-       into a limit cycle at 2.2 V, open.
+     - Start-up peak inductor current 80.9 to 105.4 mA and peak output 1.636 to 1.655 V (extracted, sign-off run of
+       5222d93, bench startup). Turn-ons after the assisting one 0 at tt, slow_cold and fast_cold and 2 at slow_hot
+       (R15).
    * - R12
      - The rise row passes with the bang-bang source dead: feedforward alone moves the output 0.6 to 2.2 V in about
        90 ns.
@@ -111,8 +114,9 @@ an ngspice run of the transistor netlist, with the bench and corner that made it
        asks the bang-bang source to shorten the rise by 1.3 times at every corner. A second project row asks the
        array for at least 80 mA.
      - step bench, every corner; bangbang bench, every corner.
-     - Rise 33.9 ns at tt with the source and 50.6 ns without, a ratio of 1.49; 3.16, 2.98 and 1.53 at slow_hot,
-       slow_cold and fast_cold. Array current 92.4 mA or more (schematic, signoff run, benches step and bangbang).
+     - Rise 34.0 ns at tt with the source and 55.0 ns without, a ratio of 1.62; 2.60, 2.50 and 1.55 at slow_hot,
+       slow_cold and fast_cold. Array current 89.3 mA or more (extracted, sign-off run of 5222d93, benches step and
+       bangbang).
    * - R13
      - Locked corners pair 3.0 V with wcs and 3.6 V with bcs, which hides a PWM gain spread of 3.6 to 5.3.
      - medium
@@ -121,91 +125,221 @@ an ngspice run of the transistor netlist, with the bench and corner that made it
      - model, six corners.
      - Model at 3.6 V with wcs and 3.0 V with bcs: overshoot 1.0 and 4.3 %, settling 153 and 336 ns, sine 50.4 and
        62.1 mV. Transistors at slow_hot with 3.6 V: overshoot 0.77 %, settling 221 ns, sine 68.6 mV; at fast_cold with
-       3.0 V: 11.8 %, 706 ns, 59.1 mV (schematic, signoff sim of benches stability and sine with --at vdd, before the
-       array units went from 5.6 to 6.2 mA, which are off in both decks).
+       3.0 V: 11.8 %, 706 ns, 59.1 mV (schematic, signoff sim of benches stability and sine with --at vdd, on the
+       first landed loop, before its repair). Each block's shortest bench at four crossings is in the design notes,
+       Crossed corners.
+
+Review of the first landing and of the plan for corners, layout and model
+-------------------------------------------------------------------------
+
+R14 to R21 came from a reading of the first whole loop's netlists and waveforms, R22 to R26 from a reading of the
+plan for the corners, the layout and the model. Figures named "extracted" come from runs that simulate the drawn
+bang-bang block's merged extraction with every other block's schematic. Unless a row says otherwise, the figures come from the sign-off run of 5222d93.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 16 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result so far
+   * - R14
+     - At 0.6 V the duty alternated from period to period (0 and 0.37 at a 0.6 V DC envelope at tt, 233 mV of
+       ripple), and no row looked at 0.6 V.
+     - high
+     - A 0.48 pF capacitor from FD to VSSA keeps a third of the switching ripple off the derivative path. Three and
+       six times C2 and a low-pass on VC stopped the skipping but overshot the stability step 26 to 37 % at
+       fast_cold, so they were not kept (design notes, Loop over its range).
+     - step deck's plateaus, every corner: rows regulation_range and ripple_range.
+     - Ripple at the 0.6 V end 269 mV at tt and 296 mV at fast_cold after the fall, where the loop still skips
+       pulses (alternation 0.26 and 0.22); 30 and 22 mV at slow_hot and slow_cold, and 18 to 38 mV at the 2.2 V end
+       at every corner (extracted, bench step). Averaged error 16.8 to 69.5 mV at the ends. Both rows open.
+   * - R15
+     - After the 0.6 to 2.2 V step the array turned on six more times at tt and carried 30 of the 44 mA load.
+     - high
+     - A hold-off in the bang-bang comparator: each turn-off charges a 0.22 pF timer that runs down over about
+       300 ns, and until then 4 uA more in the offset resistors lift the trip point by about 160 mV.
+     - step deck, every corner: row hand_over.
+     - Turn-ons after the assisting one 0 at tt, slow_cold and fast_cold, 2 at slow_hot (extracted, bench step).
+       Open at slow_hot. Gating the timer from the NAND (R17) also stopped a half-made decision from charging it.
+   * - R16
+     - A slow mode near 400 ns left the averaged output 20 to 60 mV off for hundreds of nanoseconds after a start or
+       a large step, and the steady deck's error read where that tail stood in its window.
+     - medium
+     - The derivative path's reference, which the output step kicked by 150 mV, became 5 kohm and 6 pF below a
+       13 kohm high-pass resistor. Whole-loop decks start from the integrators' settled charge (bench/settled.sp).
+     - stability deck, every corner: row settling_fast; steady deck.
+     - Settling 673, 785, 766 and 150 ns at tt, slow_hot, slow_cold and fast_cold against 600 ns (extracted, bench
+       stability); open. Steady error 2.8, 10.5, 11.2 and 0.13 mV (bench steady).
+   * - R17
+     - The trip row ran at tt alone, and two of its 30 samples stopped in ngspice.
+     - medium
+     - The lock runs 30 samples at each corner. A plain inverter replaces the Schmitt trigger after the comparator's
+       third stage, the hold-off timer takes its gates from the NAND, and the deck caps its steps at 1 ns and holds the
+       array off while it reads the trip.
+     - trip deck, 120 runs.
+     - All 120 samples give three readings, 67.1 to 103.4 mV; the sink's drain stays at 0.20 V or more at the 0.6 V
+       trip (extracted, bench trip). The readings at 1 ns and 0.7 ns steps agree within 0.1 mV (signoff sim outside
+       CI).
+   * - R18
+     - The sine deck ran with BB_EN low, which is not the product's normal mode.
+     - medium
+     - The sine deck runs with BB_EN high.
+     - sine deck, every corner.
+     - Sine error 71.0, 85.8, 79.8 and 62.6 mV at tt, slow_hot, slow_cold and fast_cold with BB_EN high
+       (extracted, bench sine).
+   * - R19
+     - Regulation used 18.6 of 25 mV at slow_cold before mismatch, and the OTA's offset appears doubled at the
+       output.
+     - medium
+     - A DC mismatch bench of the OTA with both networks at 0.6, 1.4 and 2.2 V, and the row regulation_mismatch (at
+       most 15 mV, which with the loop's own 10 mV keeps 25 mV).
+     - ota_offset bench, 30 samples at every corner.
+     - Output error 0.03 to 11.2 mV over the 120 samples, against 15 mV (schematic, bench ota_offset). Added to the
+       steady deck's error at the same corner, the worst is 21.7 mV at slow_hot, inside 25 mV.
+   * - R20
+     - The sign-off run took about 160 CPU-minutes before the trip samples, the model bench and the faults.
+     - medium
+     - Settled starts, shorter windows, and the step deck at the shared truncation tolerance; CI prints the total.
+     - CI's CPU log.
+     - 197.9 CPU-minutes (195.3 for the modulator, 2.7 for the bang-bang block), over 180; the run before took
+       187.9 on the same machine with longer decks, so the machine moves the total by about a fifth. Open as
+       cpu_budget.
+   * - R21
+     - The switches saw 4.35 and 4.30 V at fast_cold during the large steps.
+     - medium
+     - Attempt two kept: four bond pads on VDDP and on VSSP and 880 pF of decoupling. Attempts one and three, with
+       three times the clamps, are in the design notes, Switch stress.
+     - step deck, fast_cold.
+     - 4.17 and 4.20 V at fast_cold (extracted, bench step), best of three attempts 4.09 and 4.05 V with three
+       times the clamps, not kept for 3.7 points of efficiency. Open.
+   * - R22
+     - The decks' floors and 120 trip samples cannot fit 150 CPU-minutes.
+     - high
+     - Budget of 180 CPU-minutes, aim 150. The trip deck takes one falling ramp at each level, the range ends are
+       read on the step deck's plateaus, and the OTA's mismatch bench is an operating point.
+     - CI's CPU log.
+     - Whole-loop decks of 0.9, 2.0, 1.75, 2.0 and 1.8 us (steady, stability, step, sine, startup), 8.45 us a
+       corner, took 152 of the 197.9 CPU-minutes; the 120 trip samples at 1 ns steps about 25 (signoff sim outside
+       CI). Open as cpu_budget.
+   * - R23
+     - The CPU log read only the whole-loop runs.
+     - medium
+     - CI times each signoff run with its children by GNU time and prints the total CPU-minutes, which gates
+       nothing.
+     - CI's log.
+     - CI prints the CPU-minutes of both sign-off runs and the CPU seconds for each simulated microsecond of every
+       whole-loop run (README).
+   * - R24
+     - The stability figure took its final value from the run's last 200 ns, so a 20 mV, 500 ns tail that settles
+       in 721 ns read 479 ns.
+     - high
+     - The level comes from the last 300 ns, the last two 100 ns must agree within a quarter of the band, what is
+       left of an exponential tail is added, and the deck keeps 1.4 us after the step.
+     - known-answer tests in tests/test_post.py and tests/test_measure.py; stability deck.
+     - The known-answer tail of 500 ns reads 703 ns, which fails settling_fast as it should; the stability deck
+       keeps 1.4 us after its step.
+   * - R25
+     - A half-width unit patched only in the subcircuit leaves the extracted GDS unchanged or breaks LVS.
+     - medium
+     - The fault must patch the layout script as well, with build = "make layout".
+     - the fault's entry.
+     - Not built yet; listed in signoff/pending as fault_bangbang_half_unit.
+   * - R26
+     - A peak current limit cannot bring the switches under 4.0 V, since normal current already reads 4.01 V at
+       fast_cold.
+     - medium
+     - Attempts two and three aimed at the clamp drop and the rail bounce (R21).
+     - step deck, fast_cold.
+     - Attempt two kept at 4.17 and 4.20 V; analysis puts 4.0 V at 45 to 50 mA of inductor current with these
+       clamps (design notes, Switch stress). Open.
 
 Model against transistors
 -------------------------
 
-The averaged model (design/loop.py, `make model`) against the schematic (signoff run of this commit). The model
-has no switching ripple and no dead-time distortion beyond a fixed term, so it reads low on the sine, and it counts
-one turn-on of the bang-bang source where the schematic's limit cycle counts several.
+The averaged model (design/loop.py, `make model` of this commit) against the transistors (extracted, sign-off run of
+5222d93). The model has no switching ripple and no dead-time distortion beyond a fixed term, so it reads low on the
+sine, and it counts the array's turn-ons without the hold-off, which it leaves out.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt model
-     - tt schematic
+     - tt extracted
      - slow_hot model
-     - slow_hot schematic
+     - slow_hot extracted
      - slow_cold model
-     - slow_cold schematic
+     - slow_cold extracted
      - fast_cold model
-     - fast_cold schematic
+     - fast_cold extracted
    * - stability overshoot (%)
-     - 2.6
-     - 2.6
-     - -0.2
-     - 1.4
      - -0.1
      - 2.2
-     - 13.9
-     - 9.5
+     - -0.2
+     - 1.9
+     - -0.1
+     - 2.1
+     - 9.3
+     - 9.1
    * - settling (ns)
-     - 217
-     - 774
-     - 263
-     - 764
-     - 180
-     - 856
-     - 199
-     - 547
+     - 161
+     - 673
+     - 436
+     - 785
+     - 318
+     - 766
+     - 170
+     - 150
    * - rise with the source (ns)
-     - 35.9
-     - 33.9
-     - 39.2
+     - 36.0
+     - 34.0
+     - 39.3
+     - 36.6
+     - 38.6
      - 37.1
-     - 38.5
-     - 37.6
-     - 33.8
-     - 32.3
+     - 34.0
+     - 31.2
    * - rise without it (ns)
-     - 60.6
-     - 50.6
-     - 87.7
-     - 116.9
-     - 80.9
-     - 112.1
-     - 49.3
-     - 49.5
+     - 65.3
+     - 55.0
+     - 100.3
+     - 95.3
+     - 93.4
+     - 92.7
+     - 50.9
+     - 48.4
    * - turn-ons of the source
+     - 6
      - 1
-     - 7
-     - 20
-     - 7
      - 21
-     - 8
+     - 3
+     - 22
      - 1
-     - 4
+     - 1
+     - 1
    * - sine error (mV)
-     - 50.7
-     - 63.8
-     - 53.2
-     - 76.8
-     - 49.0
-     - 70.3
-     - 52.9
-     - 60.6
+     - 48.7
+     - 71.0
+     - 59.9
+     - 85.8
+     - 49.1
+     - 79.8
+     - 49.2
+     - 62.6
    * - start-up (ns)
-     - 1259
-     - 1121
-     - 1571
-     - 1419
-     - 1558
-     - 1405
-     - 996
-     - 893
+     - 1260
+     - 1171
+     - 1572
+     - 1545
+     - 1559
+     - 1515
+     - 997
+     - 851
 
-The schematic settles three to four times slower than the model on the stability step. Its averaged output creeps
-over the last 10 to 20 mV with a time constant near 400 ns, which the model does not show.
+The transistors settle two to four times slower than the model on the stability step at tt and the slow corners.
+Their averaged output creeps over the last millivolts with the slow pole near 300 ns that the model does not show
+(settling_fast, open).
