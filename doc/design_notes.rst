@@ -257,6 +257,16 @@ that decayed with the slow pole. Fix: bench/settled.sp starts the integrators at
 peak and VC and the ramp's control voltage from a table by supply. slow_hot and slow_cold share 3.0 V but not VC, so
 the steady deck still starts up to 50 mV off at slow_cold and measures from 0.4 us.
 
+**Settling over 600 ns at three corners, open.** In the sign-off run of 5222d93 the stability step's averaged output
+reaches the 1.9 V band within about 300 ns and then rises through it to 7.9 mV over at tt, 8.3 mV at slow_hot and 7.5 mV at
+slow_cold, 0.3 to 0.5 us after the step, and creeps back over the next 0.5 us (673, 785 and 766 ns against 600).
+fast_cold, where the switches are strongest, stays 3 to 5 mV under and settles in 150 ns (extracted). The 0.5 V step
+adds 10 mA of load, so the switches' drop grows by 30 to 50 mV, which the feedforward does not carry and the
+integrator supplies through the loop's slow pole, overshooting as it does. A feedforward fraction raised for the drop
+would add to the 2.2 V plateau's error (regulation_range), which already sits high, and a faster integrator cost 13
+degrees of phase margin in the model. With the reference without memory and the 35 ns reference above, these are the
+attempts recorded for settling_fast.
+
 **A settling figure that read its own tail as settled (R24).** The stability figure took its final level from the
 last 200 ns, so a 20 mV, 500 ns tail that truly enters the band near 690 ns read 479 ns. Fix: the level comes from
 the last 300 ns, the last two 100 ns must agree within a quarter of the band, what is left of an exponential tail
