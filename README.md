@@ -91,8 +91,9 @@ against 80 mA. The planted faults are caught. With the OTA's Miller zero resisto
 common-centroid connection fails LVS.
 
 The sign-off runs took 197.9 CPU-minutes on an 8-core machine (195.3 and 2.7, children included, by GNU time), of
-which the whole-loop decks took 152. That is over the plan's 180 (aim 150), and it stays open in signoff/pending as
-cpu_budget. The run before, with slightly longer decks, took 187.9 on the same machine.
+which the whole-loop decks took 152. The same decks took 180.1 in a later run on the same machine (commit 2983746,
+which changed only documents and gave the same figures). Both are over the plan's 180 (aim 150), and the budget stays
+open in signoff/pending as cpu_budget.
 
 Open, and listed in signoff/pending with their best figures and attempts: regulation and ripple at the ends of the
 range after large steps (the integrator's wind-up, and pulse skipping at 0.6 V after a fall at tt and fast_cold),
