@@ -36,14 +36,15 @@ Rcontrol control_esr vssa 1
 
 * The amplitude loop starts where it settles at the supply, as in the whole-loop decks, and is read from
 * its eighth period on.
-.param settled_control = {vdd < 3.15 ? 1.0 : (vdd > 3.45 ? 0.895 : 0.945)}
-.ic v(ramp)={vdd/4.5} v(xramp.replica)={vdd/4.5} v(xramp.peak)={vdd/4.5} v(xramp.control)={settled_control}
+.include settled_ramp.sp
+.ic v(ramp)={settled_ramp} v(xramp.replica)={settled_ramp} v(xramp.peak)={settled_ramp} v(xramp.control)={settled_control}
 
-* The ramp's top is read just before each clock edge, whose feedthrough kicks it, and its
-* bottom during each reset, over four periods.
-* The comparator's snap into an unloaded PWM node stopped mismatch samples with 'timestep too small'.
+* With PWM unloaded, the comparator's snap stopped mismatch samples under gear and trapezoidal integration
+* alike. With the load, trapezoidal integration takes all 120.
 .option cshunt=1e-15 method=trap
 .tran 0.1n 223n 0 0.25n
+* The ramp's top is read just before each clock edge, whose feedthrough kicks it, and its
+* bottom during each reset, over four periods.
 .control
 save v(ramp) v(vdda)
 run
