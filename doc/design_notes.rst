@@ -143,7 +143,7 @@ CPU-minutes on an 8-core machine, 62 of them in the step deck at a truncation to
 shared tolerance and 1.75 us and the start-up deck at 1.8 us, the next took 187.9.
 With the trip deck at 1 ns steps, the ramp deck at 223 ns and the sine deck at 2.0 us, the last took 197.9, because
 the same decks ran a fifth slower per simulated microsecond on that day (steady 313 against 188 CPU seconds a
-microsecond). A run of the same decks later that day took 180.1. The whole-loop decks, 8.45 us a corner, take about three quarters. Shorter plateaus or a shorter
+microsecond). Runs of the same decks later that day took 180.1 and 142.5. The whole-loop decks, 8.45 us a corner, take about three quarters. Shorter plateaus or a shorter
 stability deck would move the open range and settling rows, so we left them. Open as cpu_budget.
 
 **Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter

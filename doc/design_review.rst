@@ -206,8 +206,8 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
      - Settled starts, shorter windows, and the step deck at the shared truncation tolerance; CI prints the total.
      - CI's CPU log.
      - 197.9 CPU-minutes (195.3 for the modulator, 2.7 for the bang-bang block), over 180; the same decks took 180.1
-       in a later run on the same machine (2983746), so the machine moves the total by about a tenth. Open as
-       cpu_budget.
+       and 142.5 in later runs on the same machine (2983746 and 64b89fc), so the machine moves the total by about a
+       third. Open as cpu_budget.
    * - R21
      - The switches saw 4.35 and 4.30 V at fast_cold during the large steps.
      - medium

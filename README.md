@@ -44,8 +44,9 @@ stays near 4.6 at every corner. The plan, its review and the averaged model are 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 5222d93, the last to change a circuit
-or a deck: `signoff run signoff/tuprise.toml` at the four locked corners (tt 3.3 V 27 C, slow_hot 3.0 V 85 C, slow_cold 3.0 V -20 C,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 5222d93, the last to change a circuit;
+a later run of commit 64b89fc, which moved the ramp's settled start into an include that two decks share, gave the
+same figures. The runs are `signoff run signoff/tuprise.toml` at the four locked corners (tt 3.3 V 27 C, slow_hot 3.0 V 85 C, slow_cold 3.0 V -20 C,
 fast_cold 3.6 V -20 C), which ended SIGNOFF OPEN, and `signoff run signoff/bangbang.toml`, which ended SIGNOFF PASS.
 Every whole-loop and trip figure simulates the bang-bang block's merged extraction with the schematics of the other
 blocks (extracted, in the table); the driver, OTA, ramp and mismatch benches simulate schematics alone. Rows stated
@@ -90,10 +91,10 @@ against 80 mA. The planted faults are caught. With the OTA's Miller zero resisto
 33.7 to 38.0 degrees. With a dead-time NOR input tied, dead_time_rising reads 0.012 to 0.055 ns. A broken
 common-centroid connection fails LVS.
 
-The sign-off runs took 197.9 CPU-minutes on an 8-core machine (195.3 and 2.7, children included, by GNU time), of
-which the whole-loop decks took 152. The same decks took 180.1 in a later run on the same machine (commit 2983746,
-which changed only documents and gave the same figures). Both are over the plan's 180 (aim 150), and the budget stays
-open in signoff/pending as cpu_budget.
+The sign-off runs of the same decks took 197.9, 180.1 and 142.5 CPU-minutes in three runs on the same 8-core machine
+(commits 5222d93, 2983746 and 64b89fc, both configurations, children included, by GNU time), of which the
+whole-loop decks took 152, 137 and 101. The plan asks for at most 180 (aim 150). Since the machine's speed moves the
+total by a third, the budget stays open in signoff/pending as cpu_budget.
 
 Open, and listed in signoff/pending with their best figures and attempts: regulation and ripple at the ends of the
 range after large steps (the integrator's wind-up, and pulse skipping at 0.6 V after a fall at tt and fast_cold),
