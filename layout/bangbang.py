@@ -63,6 +63,8 @@ RESISTOR_LINES = [
 
 ARRAY_ROWS = "abcdef"
 ARRAY_COLUMNS = 6
+# The VBP spine runs 2 um outside the array and the hold plates keep 2 um from it, so only their border counts.
+HOLD_BORDER = 0.6
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -309,6 +311,8 @@ class Block:
         x_source, activ_y = 1.6, 1.4
         x_switch = x_source + pitch_s + 1.0
         px = snap(x_switch + pitch_w + 0.8)
+        # A narrow unit widens the pitch, so that the hold capacitors over the array clear the VBP spine.
+        px = max(px, snap((self.hold_field()[0] + 2 * HOLD_BORDER) / ARRAY_COLUMNS + 0.01))
         top_bus_top = activ_y + finger + 0.85 + 0.8
         drive_y = top_bus_top + 0.5
         vbp_y = top_bus_top + 1.2
@@ -320,9 +324,15 @@ class Block:
         stack_ys = [snap((activ_y + 0.3 + branch[0]) / 2), snap((branch[1] + activ_y + finger) / 2)]
         require(activ_y + 0.3 < stack_ys[0] - 0.3 and stack_ys[1] + 0.3 < activ_y + finger,
                 "no room for the VDDP stacks beside the BB tree")
-        trunk_local = (x_switch + (pitch_w / 2) + px / 2) % px
-        require(abs(trunk_local - 0.7) > 3.5 and abs(trunk_local - px - 0.7) > 3.5,
-                "the BB tree's trunks would cross the tap columns")
+        def trunks_clear(px):
+            trunk_local = (x_switch + (pitch_w / 2) + px / 2) % px
+            return abs(trunk_local - 0.7) > 3.5 and abs(trunk_local - px - 0.7) > 3.5
+
+        for _ in range(40):
+            if trunks_clear(px):
+                break
+            px = snap(px + 0.5)
+        require(trunks_clear(px), "the BB tree's trunks would cross the tap columns")
         leaves = {}
         vdd_stacks = []
         for r, row in enumerate(ARRAY_ROWS):
@@ -454,18 +464,23 @@ class Block:
         join(root[0], y, widths[1], 5.0)
         return root
 
+    def hold_field(self):
+        cap = self.devices["XC_HOLD"]
+        columns = 1
+        while columns * columns < cap.copies:
+            columns += 1
+        rows = (cap.copies + columns - 1) // columns
+        gap = 2.0
+        return columns * cap.width + (columns - 1) * gap, rows * cap.length + (rows - 1) * gap, columns, rows, gap
+
     def hold_caps(self, ox, oy, right, top, vdd_stacks):
         canvas = self.canvas
         cap = self.device("XC_HOLD")
         require(cap.nodes == ["VBP", "VDDP"], "XC_HOLD must sit between VBP and VDDP")
         w, l, count = cap.width, cap.length, cap.copies
-        columns = 1
-        while columns * columns < count:
-            columns += 1
-        rows = (count + columns - 1) // columns
-        gap = 2.0
-        span_x, span_y = columns * w + (columns - 1) * gap, rows * l + (rows - 1) * gap
+        span_x, span_y, columns, rows, gap = self.hold_field()
         x0 = snap((ox + right) / 2 - span_x / 2)
+        require(x0 - 0.6 >= self.vbp_spine + 2.0, "the hold capacitors reach the VBP spine")
         y0 = snap((oy + top) / 2 - span_y / 2)
         plates = []
         for k in range(count):
