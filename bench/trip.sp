@@ -58,10 +58,10 @@ Cpad_bb_en bb_en vssa 1p
 
 * A Newton iteration that crosses a whole decision of the comparator in one long step can run to
 * NaN, and ngspice then retries the kit's devices from that NaN until the step is too small.
-* Steps of at most 1 ns keep each decision in several pieces. The 360 readings of the 120 samples
-* agree with those at 0.7 ns within 0.1 mV.
+* Steps of at most 2 ns keep each decision in several pieces. The 360 readings of the 120 samples
+* agree with those at 1 ns within 0.19 mV, and at 1 ns with those at 0.7 ns within 0.1 mV.
 .option cshunt=1e-15
-.tran 20n 3390n 0 1n
+.tran 20n 3390n 0 2n
 .control
 save v(env) v(fb) v(vdda) v(xbangbang.on) v(xbangbang.env_input)
 run
