@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/tuprise.toml
 CONFIGS = $(CONFIG) signoff/bangbang.toml
 
-.PHONY: test unit signoff step model plots figures layout extraction picture
+.PHONY: test unit signoff step model plots figures efficiency-sweep layout extraction picture
 
 # The whole check: measurement library tests, then the sign-off runs, the open items and the CPU log.
 # Both configurations simulate the drawn bang-bang block, so its merged extraction is built first.
@@ -38,9 +38,20 @@ model:
 plots:
 	$(PYTHON) design/loop.py --plots doc
 
-# Datasheet plots of the step and the sine at tt, from the raw files of the last signoff run.
+# Datasheet plots of the step, the sine and the trip samples, from the last signoff run, which RUN names
+# (make figures RUN="sign-off run of 1234abc").
 figures:
-	$(PYTHON) -m tuprise.figures --folder build/signoff/tuprise/spec --corner tt --out doc
+	test -n "$(RUN)"
+	$(PYTHON) -m tuprise.figures --folder build/signoff/tuprise/spec --corner tt --out doc --run "$(RUN)"
+
+# Efficiency against the output voltage at tt and fast_cold, ten steady runs of about 3 CPU-minutes each.
+SWEEP = 0.6,1.0,1.4,1.8,2.2
+efficiency-sweep:
+	test -n "$(RUN)"
+	for corner in tt fast_cold; do \
+	    $(SIGNOFF) sim $(CONFIG) steady --corner $$corner --at envelope=$(SWEEP) --out build/sweep_$$corner || exit 1; \
+	done
+	$(PYTHON) -m tuprise.figures --out doc --run "$(RUN)" --sweep tt build/sweep_tt/spec --sweep fast_cold build/sweep_fast_cold/spec
 
 # The bang-bang block's GDS, from circuit/bangbang.sp. The old GDS goes first, so that a failed
 # script cannot leave a stale one behind.

@@ -1,6 +1,8 @@
-"""Datasheet plots from the raw files of a sign-off run: the envelope step and the 1 MHz sine at one corner."""
+"""Datasheet plots from a sign-off run (the envelope step, the 1 MHz sine, the trip samples) and from the
+efficiency sweep that make efficiency-sweep runs."""
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -13,7 +15,7 @@ from . import measure, raw  # noqa: E402
 from .post import PERIOD  # noqa: E402
 
 
-def step(folder, corner, out):
+def step(folder, corner, out, run_name):
     run = raw.plot(Path(folder) / "step" / corner / "step.raw")
     time = run.time
     grid, averaged = measure.sliding_average(time, run["v(out)"], PERIOD, PERIOD, time[-1])
@@ -23,14 +25,14 @@ def step(folder, corner, out):
     axes.plot(grid * 1e9, averaged, color="tab:blue", linewidth=1.5, label="output, period average")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
-    axes.set_title(f"0.6 to 2.2 V step at {corner}, BB_EN high then low\nschematic with the bang-bang block extracted (signoff run, bench step)", fontsize=8)
+    axes.set_title(f"0.6 to 2.2 V step at {corner}, BB_EN high then low\nschematic with the bang-bang block extracted, bench step, {run_name}", fontsize=8)
     axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(out / f"step_{corner}.png")
     plt.close(figure)
 
 
-def sine(folder, corner, out):
+def sine(folder, corner, out, run_name):
     run = raw.plot(Path(folder) / "sine" / corner / "sine.raw")
     time = run.time
     grid, output = measure.sliding_average(time, run["v(out)"], PERIOD, PERIOD, time[-1])
@@ -40,7 +42,7 @@ def sine(folder, corner, out):
     top.plot(grid * 1e9, output, color="tab:blue", linewidth=1.2, label="output, period average")
     top.set_ylabel("V")
     top.legend(fontsize=7, loc="lower right")
-    top.set_title(f"1 MHz sine, 0.8 to 2.2 V, at {corner}, BB_EN high\nschematic with the bang-bang block extracted (signoff run, bench sine)", fontsize=8)
+    top.set_title(f"1 MHz sine, 0.8 to 2.2 V, at {corner}, BB_EN high\nschematic with the bang-bang block extracted, bench sine, {run_name}", fontsize=8)
     bottom.plot(grid * 1e9, 1e3 * (output - envelope), color="tab:red", linewidth=1.0)
     bottom.set_ylabel("error (mV)")
     bottom.set_xlabel("time (ns)")
@@ -49,17 +51,70 @@ def sine(folder, corner, out):
     plt.close(figure)
 
 
+def _values(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def trip(folder, out, run_name):
+    rows = [row for row in _values(Path(folder) / "values.csv") if row["row"] == "trip"]
+    if not rows:
+        raise measure.MeasureError(f"{folder}/values.csv holds no trip readings")
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=90)
+    corners = list(dict.fromkeys(row["where"].split()[0] for row in rows))
+    values = [[float(row["value"]) for row in rows if row["where"].split()[0] == corner] for corner in corners]
+    axes.hist(values, bins=range(40, 121, 2), stacked=True, label=[f"{corner}, {len(v)} readings" for corner, v in zip(corners, values)])
+    axes.axvline(40, color="black", linewidth=0.8)
+    axes.axvline(120, color="black", linewidth=0.8)
+    axes.set_xlabel("trip offset, envelope less output (mV)")
+    axes.set_ylabel("readings")
+    axes.set_title(f"bang-bang trip at 0.6, 1.4 and 2.2 V, 30 mismatch samples a corner\nextracted bang-bang block, bench trip, {run_name}", fontsize=8)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "trip_samples.png")
+    plt.close(figure)
+
+
+def efficiency(sweeps, out, run_name):
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=90)
+    for corner, folder in sweeps:
+        points = {}
+        for row in _values(Path(folder) / "values.csv"):
+            if row["row"] == "efficiency":
+                envelope = float(row["where"].split("envelope=")[1].split()[0].rstrip(","))
+                points[envelope] = float(row["value"])
+        if not points:
+            raise measure.MeasureError(f"{folder}/values.csv holds no efficiency readings")
+        envelopes = sorted(points)
+        axes.plot(envelopes, [points[e] for e in envelopes], marker="o", label=corner)
+    axes.set_xlabel("output (V)")
+    axes.set_ylabel("efficiency (%)")
+    axes.set_title(f"efficiency into 50 ohm, BB_EN low\nschematic with the bang-bang block extracted, bench steady, {run_name}", fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "efficiency_sweep.png")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default="build/signoff/tuprise/spec")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--run", required=True, help="the run that made the raw files, named in each title")
+    parser.add_argument("--sweep", nargs=2, action="append", metavar=("CORNER", "FOLDER"),
+                        help="an efficiency sweep's spec folder; only the efficiency plot is drawn")
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
-        step(args.folder, args.corner, out)
-        sine(args.folder, args.corner, out)
-    except (raw.RawError, measure.MeasureError) as error:
+        if args.sweep:
+            efficiency(args.sweep, out, args.run)
+        else:
+            step(args.folder, args.corner, out, args.run)
+            sine(args.folder, args.corner, out, args.run)
+            trip(args.folder, out, args.run)
+    except (OSError, KeyError, ValueError, raw.RawError, measure.MeasureError) as error:
         print(f"tuprise.figures: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,2 @@
+* step
+.include ../circuit/modulator.sp
