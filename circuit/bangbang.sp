@@ -28,8 +28,8 @@ XM_OFFSET_SINK env_input offset_ref VSSA VSSA sg13_hv_nmos w=40u l=10u ng=4 as=1
 
 * hand-over hold-off
 * Each turn-off charges HOLD, which then runs down over about 300 ns. Until it does, 4 uA more flow in the offset
-* resistors while the comparator is off, which lifts the trip point by about 160 mV at the output, so that the dip
-* while the buck takes the load over cannot turn the array on again.
+* resistors while the comparator is off, which lifts the trip point by about 160 mV at the output (180 to 206 mV with
+* the comparator's lag, model bench), so that the dip while the buck takes the load over cannot turn the array on again.
 * The timer takes its gates from NAND, which moves only once the decision is complete. Taken from the third
 * stage's inverter, it charged while a slow crossing was half way, the sink pulled env_input down, and the
 * comparator gave up and tried again up to 300 ns later.
