@@ -1,11 +1,10 @@
 * Tuprise model bench: rppd and cmim at the corner, and the dead-time clamp
 
 * R1 of the type-III network, and one of the two halves of C1
-.param resistor_width=1u resistor_length=384.4u capacitor_side=50.7u
 Vresistor resistor_top 0 1
-XR_R1 resistor_top 0 0 rppd w={resistor_width} l={resistor_length} b=0
+XR_R1 resistor_top 0 0 rppd w=1u l=384.4u b=0
 Vcapacitor capacitor_top 0 dc 0 ac 1
-XC_C1 capacitor_top 0 cap_cmim w={capacitor_side} l={capacitor_side}
+XC_C1 capacitor_top 0 cap_cmim w=50.7u l=50.7u
 
 * Both switches are held off while the load current at 1.65 V, 33 mA, flows out of LX, so the low clamp and the
 * NMOS body diode carry it as they do in each dead time.

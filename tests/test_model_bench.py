@@ -140,21 +140,28 @@ def test_envelope_check():
                                    model_bench.step_envelope, "step")
 
 
-def test_comparator_ratio_and_delay():
-    # The PWM edge comes 1.2 ns after the ramp crosses VC + 0.55 (FF - FD).
-    ratio, delay, control, reference, peak = 0.55, 1.2e-9, 0.35, 0.57, 0.733
-    time = np.arange(0, 60e-9 + 1e-13, 0.01e-9)
-    start = np.floor(time / 20e-9) * 20e-9
-    ramp = np.where(time - start < 18.5e-9, peak * (time - start) / 18.5e-9, 0.0)
-    feedforward = np.where(time < 39e-9, 0.24, 0.88)
+def test_comparator_ratio_and_delays():
+    # The PWM edge comes 1.2 ns after the rising ramp crosses VC + 0.55 (FF - FD), and 0.8 ns after the reset does.
+    ratio, delay, reset_delay, control, reference, top = 0.55, 1.2e-9, 0.8e-9, 0.3, 0.57, 0.756
+    time = np.arange(0, 62e-9 + 1e-13, 0.01e-9)
+    edges = [0, 20e-9, 40e-9, 60e-9]
+    points = [(0, 0), (1.69e-9, 0)]
+    for edge in edges[1:]:
+        points += [(edge + 0.32e-9, top), (edge + 0.62e-9, 0), (edge + 1.69e-9, 0)]
+    ramp = np.interp(time, *zip(*points))
+    feedforward = np.where(time < 38.5e-9, 0.24, 0.88)
     threshold = control + ratio * (feedforward - reference)
-    crossed = start + threshold / peak * 18.5e-9
-    pwm = np.where((time - start > 0.5e-9) & (time < crossed + delay), 3.3, 0.0)
+    start = np.floor(time / 20e-9) * 20e-9
+    slope = top / 18.63e-9
+    crossed = start + 1.69e-9 + threshold / slope
+    fallen = start + 0.32e-9 + (1 - threshold / top) * 0.3e-9
+    pwm = np.where((time >= fallen + reset_delay) & (time < crossed + delay), 3.3, 0.0)
     found = model_bench.comparator(plot({"time": time, "v(ramp)": ramp, "v(pwm)": pwm, "v(vc)": control + 0 * time,
                                          "v(ff)": feedforward, "v(fd)": reference + 0 * time,
                                          "v(vdda)": 3.3 + 0 * time}))
     assert found["pair_ratio"] == pytest.approx(ratio, rel=2e-3)
     assert found["comparator_delay"] == pytest.approx(delay, abs=0.02e-9)
+    assert found["comparator_delay_reset"] == pytest.approx(reset_delay, abs=0.02e-9)
     assert found["derivative_reference"] == pytest.approx(reference)
 
 
@@ -184,13 +191,11 @@ def test_bang_bang_trip_sequence():
 
 
 def test_devices_scales_and_clamp():
-    operating = plot({"v(lx)": [-0.34], "v(resistor_top)": [1.0], "i(vresistor)": [-1.0 / 98.8e3]}, "Operating Point")
-    frequency = 1e6
-    capacitance = 3.9e-12
+    operating = plot({"v(lx)": [-0.34], "v(resistor_top)": [1.0], "i(vresistor)": [-1.0 / 97.0e3]}, "Operating Point")
+    frequency, capacitance = 1e6, 3.9e-12
     alternating = plot({"frequency": [frequency + 0j], "v(capacitor_top)": [1 + 0j],
                         "i(vcapacitor)": [-2j * math.pi * frequency * capacitance]}, "AC Analysis")
-    found = model_bench.devices(operating, alternating,
-                                {"resistor_width": 1e-6, "resistor_length": 384.4e-6, "capacitor_side": 50.7e-6})
-    assert found["resistor_scale"] == pytest.approx(98.8e3 / (260 * 384.4))
-    assert found["capacitor_scale"] == pytest.approx(3.9e-12 / (1.5e-3 * 50.7e-6 ** 2))
+    found = model_bench.devices(operating, alternating)
+    assert found["resistor_scale"] == pytest.approx(97.0e3 / model_bench.RESISTOR_AT_TT)
+    assert found["capacitor_scale"] == pytest.approx(3.9e-12 / model_bench.CAPACITOR_AT_TT)
     assert found["clamp_drop"] == pytest.approx(0.34)

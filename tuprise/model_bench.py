@@ -34,6 +34,7 @@ PARAMETERS = [
     ("pair_ratio", "pair_ratio", 1),
     ("derivative_reference", "derivative_reference_v", 1),
     ("comparator_delay", "comparator_delay_ns", 1e9),
+    ("comparator_delay_reset", "comparator_delay_reset_ns", 1e9),
     ("driver_delay_rise", "driver_delay_rise_ns", 1e9),
     ("driver_delay_fall", "driver_delay_fall_ns", 1e9),
     ("dead_time_rise", "dead_time_rise_ns", 1e9),
@@ -49,9 +50,10 @@ PARAMETERS = [
     ("bangbang_hold_lift", "bangbang_hold_lift_mv", 1e3),
 ]
 
-# The kit's typical rppd sheet resistance and cmim capacitance, from which the netlist's sizes were drawn.
-RPPD_SHEET = 260.0
-CMIM_AREA = 1.5e-3
+# The model holds the netlist's rppd and cmim at their tt values, so each scale is the device deck's resistor or
+# capacitor over its value at tt (this bench's device deck, run by signoff sim at tt).
+RESISTOR_AT_TT = 98.829e3
+CAPACITOR_AT_TT = 3.86385e-12
 
 # the model's runs
 STEP_AT, STEP_STOP, STEP_LOW, STEP_HIGH, STEP_EDGE = 0.3e-6, 0.6e-6, 0.6, 2.2, 20e-9
@@ -169,17 +171,15 @@ def vector(plot, name):
 
 # block figures
 
-def devices(operating, alternating, parameters):
+def devices(operating, alternating):
     """resistor_scale, capacitor_scale and clamp_drop from the operating point and the 1 MHz AC point."""
     resistance = vector(operating, "v(resistor_top)")[0].real / abs(vector(operating, "i(vresistor)")[0].real)
-    nominal_resistance = RPPD_SHEET * parameters["resistor_length"] / parameters["resistor_width"]
     frequency = vector(alternating, "frequency")[0].real
     admittance = vector(alternating, "i(vcapacitor)")[0] / vector(alternating, "v(capacitor_top)")[0]
     capacitance = abs(admittance.imag) / (2 * math.pi * frequency)
-    nominal_capacitance = CMIM_AREA * parameters["capacitor_side"] ** 2
     return {
-        "resistor_scale": resistance / nominal_resistance,
-        "capacitor_scale": capacitance / nominal_capacitance,
+        "resistor_scale": resistance / RESISTOR_AT_TT,
+        "capacitor_scale": capacitance / CAPACITOR_AT_TT,
         "clamp_drop": -vector(operating, "v(lx)")[0].real,
     }
 
@@ -243,34 +243,39 @@ def _first_crossing(time, value, level, start, stop):
         raise BenchError(str(error)) from None
 
 
-# The comparator deck's second period has FF at its low level and the third at its high level. A period's PWM edge
-# is searched from 2 ns in, after the reset.
+# The comparator deck's periods from 20 and 40 ns have FF at its low and its high level. Each begins with the ramp's
+# reset, and its PWM edge on the rising ramp is searched from 4 ns in.
 COMPARATOR_PERIODS = (20e-9, 40e-9)
+RESET_WINDOW, EDGE_SEARCH = 4e-9, 4e-9
 
 
 def comparator(transient):
-    """pair_ratio from the ramp's level at the PWM edge for two levels of FF, and the delay from the ramp's crossing
-    of VC + pair_ratio (FF - FD) to that edge, which takes in the comparator's offset at the ramp's slope."""
+    """pair_ratio from the ramp's level at the PWM edge for two levels of FF. The delays run from the ramp's crossing
+    of VC + pair_ratio (FF - FD), rising and in the reset, to the PWM edge, so the rising one takes in the
+    comparator's offset at the ramp's slope."""
     time = transient.time
     ramp_value, pwm = vector(transient, "v(ramp)").real, vector(transient, "v(pwm)").real
     feedforward, derivative = vector(transient, "v(ff)").real, vector(transient, "v(fd)").real
     control = float(vector(transient, "v(vc)").real.mean())
     half = measure.average(time, vector(transient, "v(vdda)").real) / 2
     reference = measure.average(time, derivative, COMPARATOR_PERIODS[0], COMPARATOR_PERIODS[-1] + PERIOD)
-    edges = [_first_crossing(time, pwm, half, start + 2e-9, start + PERIOD) for start in COMPARATOR_PERIODS]
+    edges = [_first_crossing(time, pwm, half, start + EDGE_SEARCH, start + PERIOD) for start in COMPARATOR_PERIODS]
     levels = np.interp(edges, time, ramp_value)
     inputs = np.interp(edges, time, feedforward) - reference
     if abs(inputs[1] - inputs[0]) < 0.1:
         raise BenchError("the comparator deck's FF levels lie too close to give the pair ratio")
     ratio = float((levels[1] - levels[0]) / (inputs[1] - inputs[0]))
-    delays = []
-    for start, edge, difference in zip(COMPARATOR_PERIODS, edges, inputs):
-        try:
-            crossed = measure.crossing(time, ramp_value, control + ratio * difference, "rise", start, start + PERIOD)
-        except measure.MeasureError as error:
-            raise BenchError(f"the ramp never reaches the comparator's threshold: {error}") from None
-        delays.append(edge - crossed)
-    return {"pair_ratio": ratio, "derivative_reference": reference, "comparator_delay": float(np.mean(delays))}
+    delays, resets = [], []
+    try:
+        for start, edge, difference in zip(COMPARATOR_PERIODS, edges, inputs):
+            threshold = control + ratio * difference
+            delays.append(edge - measure.crossing(time, ramp_value, threshold, "rise", start, start + PERIOD))
+            fallen = measure.crossing(time, ramp_value, threshold, "fall", start, start + RESET_WINDOW)
+            resets.append(measure.crossing(time, pwm, half, "rise", fallen, start + RESET_WINDOW + EDGE_SEARCH) - fallen)
+    except measure.MeasureError as error:
+        raise BenchError(f"comparator deck: {error}") from None
+    return {"pair_ratio": ratio, "derivative_reference": reference, "comparator_delay": float(np.mean(delays)),
+            "comparator_delay_reset": float(np.mean(resets))}
 
 
 def driver(transient, parameters, supply):
@@ -445,14 +450,14 @@ def two_tone_rms(run):
 
 
 def model_binary():
-    """The model, built by make when it is missing. The corners run at once, so one build holds a lock."""
+    """The model, brought up to date by make. The corners run at once, so the build holds a lock."""
     MODEL.parent.mkdir(parents=True, exist_ok=True)
     with open(MODEL.parent / "build.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if not MODEL.exists():
-            done = subprocess.run(["make", "model-binary"], cwd=ROOT, stdout=sys.stderr, stderr=sys.stderr)
-            if done.returncode != 0 or not MODEL.exists():
-                raise BenchError(f"make model-binary failed (exit status {done.returncode})")
+        done = subprocess.run(["make", "--no-print-directory", "model-binary"], cwd=ROOT, stdout=sys.stderr,
+                              stderr=sys.stderr)
+        if done.returncode != 0 or not MODEL.exists():
+            raise BenchError(f"make model-binary failed (exit status {done.returncode})")
     return MODEL
 
 
@@ -473,15 +478,15 @@ def run_model(corner, binary, parameters, envelope, bangbang, start, stop, name)
 def blocks(corner):
     """Every parameter of the contract from the block decks, one ngspice at a time."""
     values = {"supply": corner.supply}
-    parameters = simulate(corner, "model_devices")
-    values |= devices(read(corner, "model_devices_op", "operating"), read(corner, "model_devices_ac", "ac"), parameters)
+    simulate(corner, "model_devices")
+    values |= devices(read(corner, "model_devices_op", "operating"), read(corner, "model_devices_ac", "ac"))
     parameters = simulate(corner, "model_ota")
     values |= ota(read(corner, "model_ota_dc", "dc"), read(corner, "model_ota_ac", "ac"),
                   read(corner, "model_ota_tran", "transient", 90e-9), parameters)
     parameters = simulate(corner, "model_ramp")
     values |= ramp(read(corner, "model_ramp", "transient", 223e-9), parameters)
     simulate(corner, "model_comparator")
-    values |= comparator(read(corner, "model_comparator", "transient", 60e-9))
+    values |= comparator(read(corner, "model_comparator", "transient", 62e-9))
     parameters = simulate(corner, "model_driver")
     values |= driver(read(corner, "model_driver", "transient", 80e-9), parameters, corner.supply)
     parameters = simulate(corner, "model_bangbang_trip")
@@ -554,6 +559,7 @@ def main():
         figure("rise_error_pct", 100 * abs(assisted - transistors) / transistors)
         figure("two_tone_rms_mv", 1e3 * two_tone_rms(tones))
     except BenchError as error:
+        charge("the stage that failed")
         report_cpu(spent)
         print(f"tuprise.model_bench: {error}", file=sys.stderr)
         return 1
@@ -562,9 +568,8 @@ def main():
 
 
 def report_cpu(spent):
-    if spent:
-        print("tuprise.model_bench: CPU seconds of ngspice and the model, "
-              + ", ".join(f"{name} {seconds:.1f}" for name, seconds in spent.items()), file=sys.stderr)
+    print("tuprise.model_bench: CPU seconds of ngspice, make and the model, "
+          + ", ".join(f"{name} {seconds:.1f}" for name, seconds in spent.items()), file=sys.stderr)
 
 
 if __name__ == "__main__":
