@@ -61,3 +61,13 @@ extraction: layout
 
 picture: layout
 	$(KLAYOUT) -zz -r layout/picture.py
+
+# The real-number switching model, built by Verilator into build/model/modulator with plain -O2.
+VERILATOR ?= verilator
+.PHONY: model-binary
+model-binary: build/model/modulator
+
+build/model/modulator: model/modulator.sv model/harness.cpp
+	mkdir -p build/model
+	$(VERILATOR) --cc --exe --build -j 2 --top-module modulator --Mdir build/model/obj -o ../modulator \
+	    -CFLAGS -O2 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" model/modulator.sv model/harness.cpp

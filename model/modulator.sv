@@ -1,0 +1,732 @@
+// Real-number switching model of the Tuprise loop
+//
+// Every block advances one STEP at each rising edge of clock and registers what it hands on, so a signal that
+// crosses between blocks arrives one step (25 ps) late. Edges inside a step keep their exact times: crossings are
+// interpolated within the step, and the switch node and the array current reach the board as their averages over it.
+
+package tuprise_model;
+
+  localparam real STEP = 25e-12;
+  localparam real PERIOD = 20e-9;
+  localparam real PI = 3.141592653589793;
+
+  // board (bench/board.sp)
+  localparam real INDUCTANCE = 470e-9;
+  localparam real INDUCTOR_SERIES = 0.5;
+  localparam real INDUCTOR_ACROSS = 3e3;
+  localparam real CAPACITANCE = 4.7e-9;
+  localparam real CAPACITOR_ESR = 20e-3;
+  localparam real LOAD = 50.0;
+  localparam real ENVELOPE_SOURCE = 50.0;
+  // Each bond wire is its 0.1 ohm alone. Its 1 nH is left out: on LX it only slows the edges, and FB and BB
+  // carry no fast current that the loop would see through it.
+  localparam real PIN = 0.1;
+  localparam real POWER_PINS = PIN / 4;
+
+  // CLK's rising edge crosses VDDA/2 at 2.25 ns, then every PERIOD (bench/step.sp).
+  localparam real CLOCK_EDGE = 2.25e-9;
+
+  // The ramp's reset, after CLK crosses VDDA/2, from the ramp deck at tt (schematic). The ramp reaches its peak
+  // 0.25 ns before that crossing and keeps its slope until the reset pulls it down in 0.3 ns, and it leaves its
+  // bottom 1.69 ns after the crossing, extrapolated from its slope.
+  localparam real RAMP_PEAK_AT = -0.25e-9;
+  localparam real RESET_FALL_START = 0.32e-9;
+  localparam real RESET_FALL = 0.3e-9;
+  localparam real RESET_END = 1.69e-9;
+
+  // Netlist values at tt: rppd and cmim of circuit/compensation.sp, circuit/feedforward.sp and circuit/bangbang.sp,
+  // each read from the kit's models in an operating point or a 1 MHz AC analysis. The model scales them by
+  // resistor_scale and capacitor_scale.
+  localparam real NETWORK_R1 = 98.829e3;         // R1 and RB alike
+  localparam real NETWORK_R2 = 21.0345e3;
+  localparam real NETWORK_R3 = 1.31867e3;
+  localparam real NETWORK_C1 = 2 * 3.86385e-12;  // two in parallel
+  localparam real NETWORK_C2 = 79.566e-15;
+  localparam real NETWORK_C3 = 889.62e-15;
+  localparam real DIVIDER_TOP = 57.6966e3;
+  localparam real DIVIDER_BOTTOM = 38.4792e3;
+  localparam real LEAD = 1.28363e-12;
+  localparam real DERIVATIVE_R = 12.8388e3;
+  localparam real DERIVATIVE_C = 964.18e-15;
+  localparam real DERIVATIVE_FILTER = 483.48e-15;
+  localparam real REFERENCE_R = 5.00283e3;
+  localparam real REFERENCE_C = 6.00147e-12;
+  localparam real BANGBANG_DIVIDER = 2 * 19.9128e3;
+  // wire loads of circuit/modulator.sp, metal and not scaled
+  localparam real WIRE_FF = 10e-15;
+  localparam real WIRE_FD = 10e-15;
+
+  import "DPI-C" function real corner(input string name);
+
+  function automatic real clip(input real value, input real low, input real high);
+    return value < low ? low : (value > high ? high : value);
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Time since the last CLK edge crossed VDDA/2.
+  function automatic real clock_phase(input real time_now);
+    real since;
+    since = time_now - CLOCK_EDGE;
+    return since - PERIOD * $floor(since / PERIOD);
+  endfunction
+
+  function automatic real ramp_at(input real time_now, input real low, input real high);
+    real phase, slope;
+    phase = clock_phase(time_now);
+    slope = (high - low) / (PERIOD + RAMP_PEAK_AT - RESET_END);
+    if (phase < RESET_FALL_START)
+      return high + slope * (phase - RAMP_PEAK_AT);
+    if (phase < RESET_FALL_START + RESET_FALL)
+      return low + (high + slope * (RESET_FALL_START - RAMP_PEAK_AT) - low)
+                   * (1 - (phase - RESET_FALL_START) / RESET_FALL);
+    if (phase < RESET_END)
+      return low;
+    return low + slope * (phase - RESET_END);
+  endfunction
+
+  // Linear crossing time within the last step, from the values at its start and end.
+  function automatic real crossing(input real time_now, input real was, input real is, input real level);
+    return time_now - STEP + STEP * (level - was) / (is - was);
+  endfunction
+
+  localparam int NETWORK_STATES = 10;
+  typedef real network_vector_t[NETWORK_STATES];
+  typedef real network_matrix_t[NETWORK_STATES][NETWORK_STATES];
+
+  // Gauss-Jordan with partial pivoting
+  function automatic network_matrix_t invert(input network_matrix_t a);
+    network_matrix_t inverse;
+    real pivot, factor, swap;
+    int best;
+    for (int i = 0; i < NETWORK_STATES; i++)
+      for (int j = 0; j < NETWORK_STATES; j++)
+        inverse[i][j] = i == j ? 1.0 : 0.0;
+    for (int column = 0; column < NETWORK_STATES; column++) begin
+      best = column;
+      for (int row = column + 1; row < NETWORK_STATES; row++)
+        if (magnitude(a[row][column]) > magnitude(a[best][column])) best = row;
+      for (int j = 0; j < NETWORK_STATES; j++) begin
+        swap = a[column][j]; a[column][j] = a[best][j]; a[best][j] = swap;
+        swap = inverse[column][j]; inverse[column][j] = inverse[best][j]; inverse[best][j] = swap;
+      end
+      pivot = a[column][column];
+      for (int j = 0; j < NETWORK_STATES; j++) begin
+        a[column][j] = a[column][j] / pivot;
+        inverse[column][j] = inverse[column][j] / pivot;
+      end
+      for (int row = 0; row < NETWORK_STATES; row++)
+        if (row != column) begin
+          factor = a[row][column];
+          for (int j = 0; j < NETWORK_STATES; j++) begin
+            a[row][j] = a[row][j] - factor * a[column][j];
+            inverse[row][j] = inverse[row][j] - factor * inverse[column][j];
+          end
+        end
+    end
+    return inverse;
+  endfunction
+
+  // A short queue of timed edges of one signal, oldest first
+  localparam int EDGES = 16;
+  typedef struct {
+    real at[EDGES];
+    logic level[EDGES];
+    int count;
+    logic first_level;  // the level before the oldest edge
+  } edges_t;
+
+  function automatic logic level_at(input edges_t edges, input real time_at);
+    logic level;
+    level = edges.first_level;
+    for (int i = 0; i < edges.count; i++)
+      if (edges.at[i] <= time_at) level = edges.level[i];
+    return level;
+  endfunction
+
+  // An edge that comes no later than the last one cancels it, as a pulse too short to pass.
+  function automatic edges_t push_edge(input edges_t edges, input real at, input logic level);
+    edges_t result;
+    result = edges;
+    if (result.count > 0 && at <= result.at[result.count - 1]) begin
+      result.count = result.count - 1;
+      return result;
+    end
+    if (result.count == EDGES) begin
+      result.first_level = result.level[0];
+      for (int i = 1; i < EDGES; i++) begin
+        result.at[i - 1] = result.at[i];
+        result.level[i - 1] = result.level[i];
+      end
+      result.count = EDGES - 1;
+    end
+    result.at[result.count] = at;
+    result.level[result.count] = level;
+    result.count = result.count + 1;
+    return result;
+  endfunction
+
+  // Edges older than this time are folded into the level before them.
+  function automatic edges_t forget_before(input edges_t edges, input real time_at);
+    edges_t result;
+    int keep;
+    result = edges;
+    keep = 0;
+    while (keep < result.count && result.at[keep] < time_at) keep++;
+    if (keep > 0) begin
+      result.first_level = result.level[keep - 1];
+      for (int i = keep; i < result.count; i++) begin
+        result.at[i - keep] = result.at[i];
+        result.level[i - keep] = result.level[i];
+      end
+      result.count = result.count - keep;
+    end
+    return result;
+  endfunction
+
+  function automatic edges_t no_edges(input logic level);
+    edges_t result;
+    for (int i = 0; i < EDGES; i++) begin
+      result.at[i] = 0.0;
+      result.level[i] = 1'b0;
+    end
+    result.count = 0;
+    result.first_level = level;
+    return result;
+  endfunction
+
+endpackage
+
+
+// Balanced type-III networks around the OTA, the envelope feedforward and the output's high-pass
+module control_network import tuprise_model::*; (
+  input  logic clock,
+  input  logic reset,
+  input  real  fb,
+  input  real  env,
+  input  real  settled_control,
+  output real  control,
+  output real  feedforward,
+  output real  derivative,
+  output real  env_load,
+  output real  fb_load
+);
+  real r1, r2, r3, c1, c2, c3, top, bottom, lead, rd, cd, cf, rref, cref, bias, gain, pole;
+  real slew, low, high;
+
+  // States: on the FB side the voltages across C1, C2 and C3 and VC; on the envelope side C1's node, INP and
+  // the voltage across C3; the feedforward node's and FD's charges less their inputs' share; REFERENCE.
+  localparam int C1F = 0, C2F = 1, C3F = 2, VC = 3, C1E = 4, INP = 5, C3E = 6, FF_CHARGE = 7, FD_CHARGE = 8,
+                 REFERENCE = 9;
+  network_vector_t state;
+  network_matrix_t backward;
+  real previous_fb, previous_env;
+
+  function automatic real ff_of(input network_vector_t x, input real env_now);
+    return (x[FF_CHARGE] + lead * env_now) / (lead + WIRE_FF);
+  endfunction
+
+  function automatic real fd_of(input network_vector_t x, input real fb_now);
+    return (x[FD_CHARGE] + cd * fb_now) / (cd + cf + WIRE_FD);
+  endfunction
+
+  function automatic network_vector_t slope(input network_vector_t x, input real fb_now, input real env_now);
+    network_vector_t dx;
+    real inn, i1, i2, i3, ib, j1, j2, j3, jb, ff, fd;
+    inn = x[VC] + x[C2F];
+    i1 = (fb_now - inn) / r1;
+    i2 = (inn - x[VC] - x[C1F]) / r2;
+    i3 = (fb_now - inn - x[C3F]) / r3;
+    ib = inn / r1;
+    dx[C1F] = i2 / c1;
+    dx[C2F] = (i1 + i3 - ib - i2) / c2;
+    dx[C3F] = i3 / c3;
+    dx[VC] = pole * (gain * (x[INP] - inn) - x[VC]);
+    j1 = (env_now - x[INP]) / r1;
+    j2 = (x[INP] - x[C1E]) / r2;
+    j3 = (env_now - x[INP] - x[C3E]) / r3;
+    jb = x[INP] / r1;
+    dx[C1E] = j2 / c1;
+    dx[INP] = (j1 + j3 - jb - j2) / c2;
+    dx[C3E] = j3 / c3;
+    ff = ff_of(x, env_now);
+    dx[FF_CHARGE] = (env_now - ff) / top - ff / bottom;
+    fd = fd_of(x, fb_now);
+    dx[FD_CHARGE] = bias - (fd - x[REFERENCE]) / rd;
+    dx[REFERENCE] = ((fd - x[REFERENCE]) / rd - x[REFERENCE] / rref) / cref;
+    return dx;
+  endfunction
+
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      network_vector_t zero, constant, column;
+      network_matrix_t implicit;
+      real resistor_scale, capacitor_scale, ff, half;
+      resistor_scale = corner("resistor_scale");
+      capacitor_scale = corner("capacitor_scale");
+      r1 = NETWORK_R1 * resistor_scale;
+      r2 = NETWORK_R2 * resistor_scale;
+      r3 = NETWORK_R3 * resistor_scale;
+      c1 = NETWORK_C1 * capacitor_scale;
+      c2 = NETWORK_C2 * capacitor_scale;
+      c3 = NETWORK_C3 * capacitor_scale;
+      top = DIVIDER_TOP * resistor_scale;
+      bottom = DIVIDER_BOTTOM * resistor_scale;
+      lead = LEAD * capacitor_scale;
+      rd = DERIVATIVE_R * resistor_scale;
+      cd = DERIVATIVE_C * capacitor_scale;
+      cf = DERIVATIVE_FILTER * capacitor_scale;
+      rref = REFERENCE_R * resistor_scale;
+      cref = REFERENCE_C * capacitor_scale;
+      bias = corner("derivative_reference") / (rd + rref);
+      gain = corner("ota_gain");
+      pole = 2 * PI * corner("ota_unity") / gain;
+      slew = corner("ota_slew");
+      low = corner("control_low");
+      high = corner("control_high");
+
+      // The trapezoidal step solves with I - STEP A / 2, whose inverse is kept.
+      for (int i = 0; i < NETWORK_STATES; i++) zero[i] = 0.0;
+      constant = slope(zero, 0.0, 0.0);
+      for (int j = 0; j < NETWORK_STATES; j++) begin
+        network_vector_t unit;
+        unit = zero;
+        unit[j] = 1.0;
+        column = slope(unit, 0.0, 0.0);
+        for (int i = 0; i < NETWORK_STATES; i++)
+          implicit[i][j] = (i == j ? 1.0 : 0.0) - STEP / 2 * (column[i] - constant[i]);
+      end
+      backward <= invert(implicit);
+
+      // settled, with no current in R2 or R3 and FB at the envelope
+      half = env / 2;
+      ff = env * bottom / (top + bottom);
+      state[C1F] <= half - settled_control;
+      state[C2F] <= half - settled_control;
+      state[C3F] <= env - half;
+      state[VC] <= settled_control;
+      state[C1E] <= half;
+      state[INP] <= half;
+      state[C3E] <= env - half;
+      state[FF_CHARGE] <= (lead + WIRE_FF) * ff - lead * env;
+      state[FD_CHARGE] <= (cd + cf + WIRE_FD) * corner("derivative_reference") - cd * env;
+      state[REFERENCE] <= bias * rref;
+      previous_fb <= env;
+      previous_env <= env;
+    end else begin
+      network_vector_t at_start, at_end, zero, driven, stepped;
+      real vc;
+      for (int i = 0; i < NETWORK_STATES; i++) zero[i] = 0.0;
+      at_start = slope(state, previous_fb, previous_env);
+      at_end = slope(zero, fb, env);
+      for (int i = 0; i < NETWORK_STATES; i++)
+        driven[i] = state[i] + STEP / 2 * (at_start[i] + at_end[i]);
+      for (int i = 0; i < NETWORK_STATES; i++) begin
+        stepped[i] = 0.0;
+        for (int j = 0; j < NETWORK_STATES; j++)
+          stepped[i] = stepped[i] + backward[i][j] * driven[j];
+      end
+      // The OTA's slew and output limits act on VC after the linear step.
+      vc = clip(stepped[VC], state[VC] - slew * STEP, state[VC] + slew * STEP);
+      stepped[VC] = clip(vc, low, high);
+      state <= stepped;
+      previous_fb <= fb;
+      previous_env <= env;
+    end
+  end
+
+  // The feedforward divider's lead and the high-pass capacitors carry only the small currents of their
+  // nodes' wire loads into the pins, so the pin currents are those of the resistors.
+  always_comb begin
+    real inn;
+    inn = state[VC] + state[C2F];
+    control = state[VC];
+    feedforward = ff_of(state, previous_env);
+    derivative = fd_of(state, previous_fb);
+    env_load = (previous_env - state[INP]) / r1 + (previous_env - state[INP] - state[C3E]) / r3
+               + feedforward / bottom;
+    fb_load = (previous_fb - inn) / r1 + (previous_fb - inn - state[C3F]) / r3;
+  end
+
+endmodule
+
+
+// PWM comparator: the ramp pair VC against RAMP and the feedforward pair FF against FD
+module pwm_comparator import tuprise_model::*; (
+  input  logic clock,
+  input  logic reset,
+  input  real  time_now,
+  input  real  control,
+  input  real  feedforward,
+  input  real  derivative,
+  output logic pwm_edge,
+  output real  pwm_edge_at,
+  output logic pwm_edge_level
+);
+  real ramp_low, ramp_high, pair_ratio, delay, delay_reset;
+  real previous_difference;
+  logic decision;
+  edges_t pending;
+
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      ramp_low = corner("ramp_low");
+      ramp_high = corner("ramp_high");
+      pair_ratio = corner("pair_ratio");
+      delay = corner("comparator_delay");
+      delay_reset = corner("comparator_delay_reset");
+      previous_difference <= 0.0;
+      decision <= 1'b0;
+      pending <= no_edges(1'b0);
+      pwm_edge <= 1'b0;
+      pwm_edge_at <= 0.0;
+      pwm_edge_level <= 1'b0;
+    end else begin
+      real difference, at, phase;
+      edges_t queue;
+      difference = control - ramp_at(time_now, ramp_low, ramp_high) + pair_ratio * (feedforward - derivative);
+      queue = pending;
+      if ((difference > 0.0) != decision) begin
+        at = crossing(time_now, previous_difference, difference, 0.0);
+        phase = clock_phase(at);
+        // The reset sweeps the inputs past each other about 60 times faster than the ramp, and the comparator
+        // answers that in less than half the time.
+        if (difference > 0.0 && phase >= RESET_FALL_START && phase < RESET_END)
+          queue = push_edge(queue, at + delay_reset, 1'b1);
+        else
+          queue = push_edge(queue, at + delay, difference > 0.0);
+        decision <= difference > 0.0;
+      end
+      // one edge a step leaves, once due
+      if (queue.count > 0 && queue.at[0] < time_now + STEP) begin
+        pwm_edge <= 1'b1;
+        pwm_edge_at <= queue.at[0];
+        pwm_edge_level <= queue.level[0];
+        queue = forget_before(queue, queue.at[0] + STEP * 1e-6);
+      end else
+        pwm_edge <= 1'b0;
+      pending <= queue;
+      previous_difference <= difference;
+    end
+  end
+endmodule
+
+
+// Dead-time generator, drivers and switches, to the switch node's Thevenin source over the coming step
+//
+// Each switch's request waits for PWM and for the other switch's gate, so the PMOS is on while PWM delayed by
+// driver_delay_rise and by driver_delay_fall are both high, and the NMOS while PWM delayed by driver_delay_rise
+// less dead_time_rise and by driver_delay_fall plus dead_time_fall are both low. With the inductor current
+// flowing out of LX, LX falls as the PMOS lets go and rises as the PMOS closes, which is where the driver bench
+// reads its delays. A pulse shorter than the gap between two delays never reaches its switch.
+module power_stage import tuprise_model::*; (
+  input  logic clock,
+  input  logic reset,
+  input  real  time_now,
+  input  logic pwm_edge,
+  input  real  pwm_edge_at,
+  input  logic pwm_edge_level,
+  input  real  inductor_current,
+  output real  source,
+  output real  source_resistance,
+  output real  switch_node
+);
+  real supply, high_on, high_off, low_off, low_on, high_resistance, low_resistance, clamp;
+  edges_t pwm;
+
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      supply = corner("supply");
+      high_on = corner("driver_delay_rise");
+      high_off = corner("driver_delay_fall");
+      low_off = high_on - corner("dead_time_rise");
+      low_on = high_off + corner("dead_time_fall");
+      high_resistance = corner("pmos_resistance") + POWER_PINS;
+      low_resistance = corner("nmos_resistance") + POWER_PINS;
+      clamp = corner("clamp_drop");
+      pwm <= no_edges(1'b0);
+      source <= 0.0;
+      source_resistance <= low_resistance;
+      switch_node <= 0.0;
+    end else begin
+      edges_t history;
+      real breaks[4 * EDGES + 2];
+      real delays[4];
+      real start, stop, swap, middle, width, voltage, resistance, total_voltage, total_resistance;
+      int count;
+      logic high, low;
+      history = pwm;
+      if (pwm_edge) history = push_edge(history, pwm_edge_at, pwm_edge_level);
+      start = time_now + STEP;
+      stop = time_now + 2 * STEP;
+      delays[0] = high_on;
+      delays[1] = high_off;
+      delays[2] = low_off;
+      delays[3] = low_on;
+      count = 0;
+      breaks[0] = start;
+      count = 1;
+      for (int i = 0; i < history.count; i++)
+        for (int k = 0; k < 4; k++)
+          if (history.at[i] + delays[k] > start && history.at[i] + delays[k] < stop)
+          begin
+            breaks[count] = history.at[i] + delays[k];
+            count = count + 1;
+          end
+      breaks[count] = stop;
+      count = count + 1;
+      for (int i = 1; i < count; i++)
+        for (int j = i; j > 0 && breaks[j] < breaks[j - 1]; j--) begin
+          swap = breaks[j]; breaks[j] = breaks[j - 1]; breaks[j - 1] = swap;
+        end
+      total_voltage = 0.0;
+      total_resistance = 0.0;
+      for (int i = 0; i + 1 < count; i++) begin
+        middle = (breaks[i] + breaks[i + 1]) / 2;
+        width = (breaks[i + 1] - breaks[i]) / STEP;
+        high = level_at(history, middle - high_on) && level_at(history, middle - high_off);
+        low = !level_at(history, middle - low_off) && !level_at(history, middle - low_on);
+        if (high && low) begin
+          resistance = high_resistance * low_resistance / (high_resistance + low_resistance);
+          voltage = supply * low_resistance / (high_resistance + low_resistance);
+        end else if (high) begin
+          resistance = high_resistance;
+          voltage = supply;
+        end else if (low) begin
+          resistance = low_resistance;
+          voltage = 0.0;
+        end else begin
+          // dead time: the clamp carries the inductor current
+          resistance = 0.0;
+          voltage = inductor_current >= 0.0 ? -clamp : supply + clamp;
+        end
+        total_voltage = total_voltage + width * voltage;
+        total_resistance = total_resistance + width * resistance;
+      end
+      source <= total_voltage;
+      source_resistance <= total_resistance;
+      switch_node <= total_voltage - total_resistance * inductor_current;
+      pwm <= forget_before(history, time_now - 2 * (high_on + low_on) - PERIOD);
+    end
+  end
+endmodule
+
+
+// Bang-bang source: ENV against FB with its offset, hysteresis, delay and hand-over hold-off
+module bangbang import tuprise_model::*; (
+  input  logic clock,
+  input  logic reset,
+  input  real  time_now,
+  input  real  env,
+  input  real  fb,
+  input  logic enable,
+  output real  array_current,
+  output logic decision
+);
+  real offset, hysteresis, delay, current, hold_off, hold_lift;
+  real previous_gap, hold_until;
+  edges_t array;
+
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      offset = corner("bangbang_offset");
+      hysteresis = corner("bangbang_hysteresis");
+      delay = corner("bangbang_delay");
+      current = corner("bangbang_current");
+      hold_off = corner("bangbang_hold_off");
+      hold_lift = corner("bangbang_hold_lift");
+      previous_gap <= 0.0;
+      hold_until <= -1.0;
+      decision <= 1'b0;
+      array <= no_edges(1'b0);
+      array_current <= 0.0;
+    end else begin
+      edges_t queue;
+      real gap, trip, release_at, start, stop, on_time, hold;
+      queue = array;
+      hold = hold_until;
+      gap = env - fb;
+      trip = offset + (time_now < hold ? hold_lift : 0.0);
+      release_at = offset - hysteresis;
+      if (!decision && gap > trip) begin
+        queue = push_edge(queue, crossing(time_now, previous_gap, gap, trip) + delay, 1'b1);
+        decision <= 1'b1;
+      end else if (decision && gap < release_at) begin
+        queue = push_edge(queue, crossing(time_now, previous_gap, gap, release_at) + delay, 1'b0);
+        decision <= 1'b0;
+      end
+      // array current over the coming step, and the hold-off from each turn-off of a driven array
+      start = time_now + STEP;
+      stop = time_now + 2 * STEP;
+      on_time = 0.0;
+      if (queue.first_level) on_time = STEP;
+      for (int i = 0; i < queue.count; i++)
+        if (queue.at[i] < stop) begin
+          on_time = on_time + (queue.level[i] ? 1.0 : -1.0) * (stop - (queue.at[i] > start ? queue.at[i] : start));
+          if (!queue.level[i] && enable) hold = queue.at[i] + hold_off;
+        end
+      array_current <= enable ? current * on_time / STEP : 0.0;
+      hold_until <= hold;
+      array <= forget_before(queue, stop);
+      previous_gap <= gap;
+    end
+  end
+endmodule
+
+
+// Board: LX pin, inductor, output capacitor and load, with the array current into the output
+module board import tuprise_model::*; (
+  input  logic clock,
+  input  logic reset,
+  input  real  env,
+  input  real  source,
+  input  real  source_resistance,
+  input  real  array_current,
+  input  real  injection,
+  input  real  fb_load,
+  output real  output_voltage,
+  output real  inductor_current,
+  output real  fb
+);
+  real capacitor;
+
+  // the output node, from the states and the switch node's source through the LX pin
+  function automatic real output_of(input real current, input real capacitor_now, input real bang);
+    real pin, across, esr, load, lx;
+    pin = 1.0 / (source_resistance + PIN);
+    across = 1.0 / INDUCTOR_ACROSS;
+    esr = 1.0 / CAPACITOR_ESR;
+    load = 1.0 / LOAD;
+    return (current + bang + capacitor_now * esr + across * (source * pin - current) / (pin + across))
+           / (load + esr + across - across * across / (pin + across));
+  endfunction
+
+  function automatic real inductor_slope(input real current, input real capacitor_now, input real bang);
+    real out, pin, across, lx;
+    out = output_of(current, capacitor_now, bang);
+    pin = 1.0 / (source_resistance + PIN);
+    across = 1.0 / INDUCTOR_ACROSS;
+    lx = (source * pin - current + out * across) / (pin + across);
+    return (lx - out - INDUCTOR_SERIES * current) / INDUCTANCE;
+  endfunction
+
+  function automatic real capacitor_slope(input real current, input real capacitor_now, input real bang);
+    return (output_of(current, capacitor_now, bang) - capacitor_now) / (CAPACITOR_ESR * CAPACITANCE);
+  endfunction
+
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      inductor_current <= env / LOAD;
+      capacitor <= env;
+      output_voltage <= env;
+      fb <= env;
+    end else begin
+      real a11, a12, a21, a22, b1, b2, m11, m12, m21, m22, r1, r2, determinant, current, charged;
+      // trapezoidal step of the two states, whose slopes are linear in them over the step
+      b1 = inductor_slope(0.0, 0.0, array_current);
+      b2 = capacitor_slope(0.0, 0.0, array_current);
+      a11 = inductor_slope(1.0, 0.0, array_current) - b1;
+      a21 = capacitor_slope(1.0, 0.0, array_current) - b2;
+      a12 = inductor_slope(0.0, 1.0, array_current) - b1;
+      a22 = capacitor_slope(0.0, 1.0, array_current) - b2;
+      m11 = 1.0 - STEP / 2 * a11;
+      m12 = -STEP / 2 * a12;
+      m21 = -STEP / 2 * a21;
+      m22 = 1.0 - STEP / 2 * a22;
+      r1 = inductor_current + STEP / 2 * (a11 * inductor_current + a12 * capacitor) + STEP * b1;
+      r2 = capacitor + STEP / 2 * (a21 * inductor_current + a22 * capacitor) + STEP * b2;
+      determinant = m11 * m22 - m12 * m21;
+      current = (r1 * m22 - m12 * r2) / determinant;
+      charged = (m11 * r2 - m21 * r1) / determinant;
+      inductor_current <= current;
+      capacitor <= charged;
+      output_voltage <= output_of(current, charged, array_current);
+      fb <= output_of(current, charged, array_current) + injection - PIN * fb_load;
+    end
+  end
+endmodule
+
+
+// The whole loop with its board
+module modulator import tuprise_model::*; (
+  input  logic clock,
+  input  logic reset,
+  input  real  start_time,
+  input  real  envelope,
+  input  logic bangbang_enable,
+  input  real  injection,
+  output real  time_now,
+  output real  output_voltage,
+  output real  switch_node,
+  output real  inductor_current,
+  output real  array_current,
+  output real  control,
+  output real  fb,
+  output real  env_pin
+);
+  longint steps;
+  real settled_control, feedforward, derivative, env_load, fb_load, source, source_resistance, array_next;
+  logic pwm_edge, pwm_edge_level, decision;
+  real pwm_edge_at;
+
+  assign time_now = start_time + steps * STEP;
+
+  real divider;
+
+  // VC for the duty that holds the output at the envelope, so that the loop starts near its settled state
+  function automatic real settled_vc(input real level);
+    real current, high, low, dead, duty, rise, fall_crossing, ramp, ff;
+    current = level / LOAD;
+    high = corner("pmos_resistance") + POWER_PINS;
+    low = corner("nmos_resistance") + POWER_PINS;
+    dead = (corner("dead_time_rise") + corner("dead_time_fall")) / PERIOD;
+    duty = (level + current * (INDUCTOR_SERIES + PIN) + (1 - dead) * current * low + dead * corner("clamp_drop"))
+           / (corner("supply") - current * high + current * low);
+    rise = RESET_FALL_START + RESET_FALL / 2 + corner("comparator_delay_reset");
+    fall_crossing = rise + duty * PERIOD + corner("driver_delay_rise") - corner("driver_delay_fall")
+                    - corner("comparator_delay");
+    ramp = ramp_at(CLOCK_EDGE + fall_crossing, corner("ramp_low"), corner("ramp_high"));
+    ff = level * DIVIDER_BOTTOM / (DIVIDER_TOP + DIVIDER_BOTTOM);
+    return clip(ramp - corner("pair_ratio") * (ff - corner("derivative_reference")),
+                corner("control_low"), corner("control_high"));
+  endfunction
+
+  // ENV through the DAC's 50 ohm and its pin, into the networks and the bang-bang divider. Reset lasts two
+  // clocks, the first of which settles VC's starting value.
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      steps <= 0;
+      env_pin <= envelope;
+      settled_control <= settled_vc(envelope);
+      divider <= BANGBANG_DIVIDER * corner("resistor_scale");
+    end else begin
+      steps <= steps + 1;
+      env_pin <= envelope - (ENVELOPE_SOURCE + PIN) * (env_load + env_pin / divider);
+    end
+  end
+
+  control_network network (
+    .clock, .reset, .fb, .env(env_pin), .settled_control, .control, .feedforward, .derivative, .env_load,
+    .fb_load);
+
+  pwm_comparator comparator (
+    .clock, .reset, .time_now, .control, .feedforward, .derivative, .pwm_edge, .pwm_edge_at, .pwm_edge_level);
+
+  power_stage switches (
+    .clock, .reset, .time_now, .pwm_edge, .pwm_edge_at, .pwm_edge_level, .inductor_current, .source,
+    .source_resistance, .switch_node);
+
+  bangbang assist (
+    .clock, .reset, .time_now, .env(env_pin), .fb, .enable(bangbang_enable), .array_current(array_next),
+    .decision);
+
+  board output_filter (
+    .clock, .reset, .env(envelope), .source, .source_resistance, .array_current(array_next), .injection,
+    .fb_load(fb_load + fb / divider), .output_voltage, .inductor_current,
+    .fb);
+
+  assign array_current = array_next;
+
+endmodule
