@@ -50,8 +50,8 @@ Cpad_bb_en bb_en vssa 1p
 .tran 0.2n 300n
 .control
 set num_threads=1
-save v(env) v(fb) i(vsense)
+save v(env) v(fb) v(vdda) v(xbangbang.on) i(vsense)
 run
-write model_bangbang_current.raw v(env) v(fb) i(vsense)
+write model_bangbang_current.raw v(env) v(fb) v(vdda) v(xbangbang.on) i(vsense)
 .endc
 .end

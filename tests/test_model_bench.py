@@ -181,13 +181,41 @@ def test_bang_bang_trip_sequence():
     transient = plot({"time": time, "v(env)": 1.4 + 0 * time, "v(fb)": 1.4 - difference, "v(vdda)": 3.3 + 0 * time,
                       "v(xbangbang.on)": on})
     found = model_bench.bangbang_trip(transient, {"hold_test_at": 1240e-9, "hold_test": 0.16})
-    assert found["bangbang_offset"] == pytest.approx(0.085, abs=0.5e-3)
-    assert found["bangbang_hysteresis"] == pytest.approx(0.025, abs=0.5e-3)
-    assert found["bangbang_hold_lift"] == pytest.approx(0.16, abs=1.5e-3)
-    assert found["bangbang_hold_off"] == pytest.approx(300e-9, abs=1e-9)
+    for name, level, rate, within in (("on", 0.085, 0.25e6, 0.5e-3), ("off", 0.060, -0.25e6, 0.5e-3),
+                                      ("lifted", 0.245, 1e6, 1.5e-3)):
+        assert found[name][0] == pytest.approx(level, abs=within)
+        assert found[name][1] == pytest.approx(rate, rel=1e-3)
+    assert found["hold"] == pytest.approx(300e-9, abs=1e-9)
     with pytest.raises(model_bench.BenchError, match="on, off, on"):
         model_bench.bangbang_trip(plot({"time": time, "v(env)": 1.4 + 0 * time, "v(fb)": 1.4 - difference,
                                         "v(vdda)": 3.3 + 0 * time, "v(xbangbang.on)": 0 * time}), {})
+
+
+def test_bang_bang_thresholds_taken_back_by_the_lag():
+    # The comparator decides 17 ns after ENV less FB crosses 85 mV and 15 ns after it falls through 58 mV, and the
+    # array's current follows each decision by 1 ns. The trip deck's slow sweeps then read the lagged points.
+    offset, release, lag_on, lag_off, switch, lift, hold = 0.085, 0.058, 17e-9, 15e-9, 1e-9, 0.195, 340e-9
+    trip = {"on": (offset + 0.25e6 * lag_on, 0.25e6), "off": (release - 0.25e6 * lag_off, -0.25e6),
+            "lifted": (offset + lift + 1e6 * lag_on, 1e6), "hold": hold}
+    time = np.arange(0, 300e-9 + 1e-13, 0.02e-9)
+    difference = np.interp(time, [0, 2e-9, 22e-9, 160e-9, 300e-9], [0, 0, 1.6, -0.1, -0.1])
+    decided_on = np.interp(offset, difference[time < 22e-9], time[time < 22e-9]) + lag_on
+    falling = time > 22e-9
+    decided_off = np.interp(release, difference[falling][::-1], time[falling][::-1]) + lag_off
+    on = np.where((time >= decided_on) & (time < decided_off), 3.3, 0.0)
+    current = 0.096 * (np.clip((time - decided_on - 0.5e-9) / 1e-9, 0, 1)
+                       - np.clip((time - decided_off - 0.5e-9) / 1e-9, 0, 1))
+    transient = plot({"time": time, "v(env)": 2.2 + 0 * time, "v(fb)": 2.2 - difference, "v(vdda)": 3.3 + 0 * time,
+                      "v(xbangbang.on)": on, "i(vsense)": current})
+    found, delays = model_bench.bangbang(trip, transient)
+    assert found["bangbang_offset"] == pytest.approx(offset, abs=0.1e-3)
+    assert found["bangbang_hysteresis"] == pytest.approx(offset - release, abs=0.2e-3)
+    assert found["bangbang_hold_lift"] == pytest.approx(lift, abs=0.2e-3)
+    assert found["bangbang_current"] == pytest.approx(0.096)
+    assert delays["bangbang_delay_on"] == pytest.approx(lag_on + switch, abs=0.1e-9)
+    assert delays["bangbang_delay_off"] == pytest.approx(lag_off + switch, abs=0.1e-9)
+    assert found["bangbang_delay"] == pytest.approx(17e-9, abs=0.1e-9)
+    assert found["bangbang_hold_off"] == pytest.approx(hold + lag_off + switch - 2 * 17e-9, abs=0.2e-9)
 
 
 def test_devices_scales_and_clamp():

@@ -1,5 +1,5 @@
-"""The model bench: the switching model's parameters from block simulations at one corner, the assisted step on
-transistors, and the model's step and two-tone runs against them."""
+"""Parameters of the switching model from block simulations at one corner, and the model's step and two-tone runs
+against the assisted step on transistors."""
 
 import fcntl
 import math
@@ -122,10 +122,10 @@ def deck_text(template, header, netlist, supply=None):
     return "\n".join(head + body)
 
 
-# ngspice's lines that void a run. Warnings about a subcircuit defined twice are expected, because the netlist comes
-# before circuit/.
+# ngspice's lines that void a run. An operating point that falls back on a transient one leaves latches undecided,
+# so it fails too. Warnings about a subcircuit defined twice are expected, because the netlist comes before circuit/.
 LOG_ERRORS = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|no such vector"
-                        r"|singular matrix|gmin stepping failed|source stepping failed|fatal).*$")
+                        r"|singular matrix|source stepping failed|transient op started|fatal).*$")
 
 
 def log_errors(text):
@@ -223,14 +223,16 @@ def ota(limits, alternating, transient, parameters):
             "control_low": low, "control_high": high}
 
 
-RESET = 4e-9
+BOTTOM_WINDOW = 4e-9
 
 
 def ramp(transient, parameters):
+    """The ramp's top just before each clock edge and its least value within 4 ns after it, as the ramp amplitude
+    bench reads them."""
     time, value = transient.time, vector(transient, "v(ramp)").real
     edges = parameters["first_edge"] + PERIOD * np.arange(int(parameters["periods"]))
     tops = np.interp(edges + PERIOD, time, value)
-    bottoms = [value[(time >= edge) & (time <= edge + RESET)].min() for edge in edges]
+    bottoms = [value[(time >= edge) & (time <= edge + BOTTOM_WINDOW)].min() for edge in edges]
     return {"ramp_low": float(np.mean(bottoms)), "ramp_high": float(tops.mean())}
 
 
@@ -305,10 +307,11 @@ def driver(transient, parameters, supply):
             found["dead_time_rise"].append(measure.crossing(time, gate_p, threshold_p, "rise", n_off, middle) - n_off)
             p_off = measure.crossing(time, gate_p, threshold_p, "fall", middle, stop)
             found["dead_time_fall"].append(measure.crossing(time, gate_n, threshold_n, "rise", p_off, stop) - p_off)
-            on, off = start + 7e-9, start + 17e-9
-            at = lambda name, moment: float(np.interp(moment, time, get[name]))
-            found["pmos_resistance"].append((at("v(vddp)", on) - at("v(lx)", on)) / at("i(vlx)", on))
-            found["nmos_resistance"].append((at("v(vssp)", off) - at("v(lx)", off)) / at("i(vlx)", off))
+            high, low = (np.interp(start + moment, time, get["v(lx)"]) for moment in (7e-9, 17e-9))
+            rail_p, current_on = (np.interp(start + 7e-9, time, get[name]) for name in ("v(vddp)", "i(vlx)"))
+            rail_n, current_off = (np.interp(start + 17e-9, time, get[name]) for name in ("v(vssp)", "i(vlx)"))
+            found["pmos_resistance"].append((rail_p - high) / current_on)
+            found["nmos_resistance"].append((rail_n - low) / current_off)
     except measure.MeasureError as error:
         raise BenchError(f"driver: {error}") from None
     return {name: float(np.mean(values)) for name, values in found.items()}
@@ -324,31 +327,47 @@ def crossings(time, value, level):
     return found
 
 
-TRIP_SEQUENCE = ["rise", "fall", "rise", "fall", "rise"]
-
-
-def bangbang_trip(transient, parameters):
-    """The trip point from a slow approach, the lifted trip point within a hold-off, the turn-off point from a slow
-    retreat, and the hold-off from the turn-on that ends it at a level between the two trip points."""
+def _decisions(transient):
+    """ENV less FB, and the comparator's decisions as its output crosses half of VDDA."""
     time = transient.time
     difference = vector(transient, "v(env)").real - vector(transient, "v(fb)").real
     half = measure.average(time, vector(transient, "v(vdda)").real) / 2
-    events = crossings(time, vector(transient, "v(xbangbang.on)").real, half)
+    return difference, crossings(time, vector(transient, "v(xbangbang.on)").real, half)
+
+
+TRIP_SEQUENCE = ["rise", "fall", "rise", "fall", "rise"]
+# ENV less FB moves linearly over the 5 ns before each decision of the trip deck.
+RATE_SPAN = 5e-9
+
+
+def bangbang_trip(transient, parameters):
+    """ENV less FB and its rate at the comparator's decisions: on from a slow approach, on again at the lifted trip
+    point within a hold-off, off from a slow retreat, and on at the end of the next hold-off at a level between the
+    two trip points, whose time from the turn-off is the hold-off."""
+    time = transient.time
+    difference, events = _decisions(transient)
     if [direction for _, direction in events] != TRIP_SEQUENCE:
         raise BenchError("bang-bang trip deck: the comparator turned " + (", ".join(
             "on" if direction == "rise" else "off" for _, direction in events) or "never on")
                          + ", where the sweep expects on, off, on, off, on")
     (on, _), _, (lifted, _), (off, _), (held, _) = events
-    offset = float(np.interp(on, time, difference))
     if held < parameters["hold_test_at"]:
         raise BenchError(f"bang-bang trip deck: the block turned on before the hold-off test level of "
                          f"{parameters['hold_test'] * 1e3:.4g} mV was reached, so the lifted trip point lies below it")
-    return {
-        "bangbang_offset": offset,
-        "bangbang_hysteresis": offset - float(np.interp(off, time, difference)),
-        "bangbang_hold_off": held - off,
-        "bangbang_hold_lift": float(np.interp(lifted, time, difference)) - offset,
-    }
+
+    def reading(moment):
+        before, at = np.interp([moment - RATE_SPAN, moment], time, difference)
+        return float(at), float((at - before) / RATE_SPAN)
+
+    return {"on": reading(on), "lifted": reading(lifted), "off": reading(off), "hold": held - off}
+
+
+def _lag(time, difference, reading, rate, direction, start, decided):
+    """The lag from ENV less FB crossing the point that a sweep at rate would read as reading, to the decision. With
+    the step's own rate fast at the crossing, the point lies rate times the lag from the reading."""
+    crossed = measure.crossing(time, difference, reading, direction, start)
+    fast = (np.interp(crossed + 0.5e-9, time, difference) - np.interp(crossed - 0.5e-9, time, difference)) / 1e-9
+    return (decided - crossed) / (1 - rate / fast)
 
 
 # The array current is read 150 ns after it crosses 40 mA, or 5 ns before it turns off if that comes first, as in the
@@ -356,27 +375,45 @@ def bangbang_trip(transient, parameters):
 CURRENT_LEVEL, CURRENT_AFTER, CURRENT_BEFORE_OFF = 40e-3, 150e-9, 5e-9
 
 
-def bangbang_current(transient, offset, hysteresis):
-    """The array current as the output nears 2.1 V, and the delays from ENV less FB crossing the trip and turn-off
-    points to the current crossing half its value."""
+def bangbang(trip, transient):
+    """The bang-bang parameters from the trip deck's readings and the envelope step into the output capacitor.
+
+    The step gives the array current as the output nears 2.1 V, the comparator's lag from ENV less FB crossing each
+    reading to its decision, and the time from each decision to half the current. The model adds one delay to every
+    crossing, so each reading is taken back by its rate times the lag, and the hold-off is shortened to match."""
     time = transient.time
     current = vector(transient, "i(vsense)").real
-    difference = vector(transient, "v(env)").real - vector(transient, "v(fb)").real
+    difference, events = _decisions(transient)
+    directions = [direction for _, direction in events]
+    if directions[:2] != ["rise", "fall"]:
+        raise BenchError("bang-bang current deck: the comparator did not turn on and then off during the step")
+    decided_on, decided_off = events[0][0], events[1][0]
+    (on, on_rate), (lifted, lifted_rate), (off, off_rate) = trip["on"], trip["lifted"], trip["off"]
     try:
-        on = measure.crossing(time, current, CURRENT_LEVEL, "rise")
+        started = measure.crossing(time, current, CURRENT_LEVEL, "rise")
         try:
-            off = measure.crossing(time, current, CURRENT_LEVEL, "fall", on)
+            stopped = measure.crossing(time, current, CURRENT_LEVEL, "fall", started)
         except measure.MeasureError:
-            off = math.inf
-        value = float(np.interp(min(on + CURRENT_AFTER, off - CURRENT_BEFORE_OFF), time, current))
-        delay_on = (measure.crossing(time, current, value / 2, "rise")
-                    - measure.crossing(time, difference, offset, "rise"))
-        tripped = measure.crossing(time, difference, offset, "rise")
-        delay_off = (measure.crossing(time, current, value / 2, "fall", on)
-                     - measure.crossing(time, difference, offset - hysteresis, "fall", tripped))
+            stopped = math.inf
+        value = float(np.interp(min(started + CURRENT_AFTER, stopped - CURRENT_BEFORE_OFF), time, current))
+        lag_on = _lag(time, difference, on, on_rate, "rise", 0, decided_on)
+        lag_off = _lag(time, difference, off, off_rate, "fall", decided_on, decided_off)
+        switch_on = measure.crossing(time, current, value / 2, "rise") - decided_on
+        switch_off = measure.crossing(time, current, value / 2, "fall", decided_on) - decided_off
     except measure.MeasureError as error:
         raise BenchError(f"bang-bang current deck: {error}") from None
-    return {"bangbang_current": value, "bangbang_delay_on": delay_on, "bangbang_delay_off": delay_off}
+    offset = on - on_rate * lag_on
+    release = off - off_rate * lag_off
+    delay_on, delay_off = lag_on + switch_on, lag_off + switch_off
+    delay = (delay_on + delay_off) / 2
+    return {
+        "bangbang_offset": offset,
+        "bangbang_hysteresis": offset - release,
+        "bangbang_delay": delay,
+        "bangbang_current": value,
+        "bangbang_hold_off": trip["hold"] + lag_off + switch_on - 2 * delay,
+        "bangbang_hold_lift": lifted - lifted_rate * lag_on - offset,
+    }, {"bangbang_delay_on": delay_on, "bangbang_delay_off": delay_off}
 
 
 def rise(time, output, at, stop, high):
@@ -490,15 +527,11 @@ def blocks(corner):
     parameters = simulate(corner, "model_driver")
     values |= driver(read(corner, "model_driver", "transient", 80e-9), parameters, corner.supply)
     parameters = simulate(corner, "model_bangbang_trip")
-    values |= bangbang_trip(read(corner, "model_bangbang_trip", "transient", 1550e-9), parameters)
+    trip = bangbang_trip(read(corner, "model_bangbang_trip", "transient", 1550e-9), parameters)
     simulate(corner, "model_bangbang_current")
-    found = bangbang_current(read(corner, "model_bangbang_current", "transient", 300e-9),
-                             values["bangbang_offset"], values["bangbang_hysteresis"])
-    values["bangbang_current"] = found["bangbang_current"]
-    # One delay serves both edges in the model: the mean of the turn-on delay at the step's overdrive and the
-    # turn-off delay as the output climbs at the array's rate.
-    values["bangbang_delay"] = (found["bangbang_delay_on"] + found["bangbang_delay_off"]) / 2
-    return values, found
+    found, delays = bangbang(trip, read(corner, "model_bangbang_current", "transient", 300e-9))
+    values |= found
+    return values, delays
 
 
 def transistor_step(corner):
@@ -521,15 +554,16 @@ def cpu_seconds():
 
 
 def main():
-    spent = {}
+    spent, stage = {}, "block decks"
 
-    def charge(stage):
-        spent[stage] = cpu_seconds() - sum(spent.values())
+    def charge(name):
+        spent[name] = cpu_seconds() - sum(spent.values())
 
     try:
         corner = Corner(os.environ)
         values, delays = blocks(corner)
-        charge("block decks")
+        charge(stage)
+        stage = "transistor step"
         for name, printed, scale in PARAMETERS:
             figure(printed, values[name] * scale)
         figure("bangbang_delay_on_ns", 1e9 * delays["bangbang_delay_on"])
@@ -538,15 +572,16 @@ def main():
         parameters.write_text(parameter_text(values, corner.name, corner.temperature))
 
         transistors = transistor_step(corner)
-        charge("transistor step")
+        charge(stage)
         figure("transistor_rise_ns", 1e9 * transistors)
 
+        stage = "model"
         binary = model_binary()
         step = run_model(corner, binary, parameters, "step", 1, 0, STEP_STOP, "model_step_assisted")
         alone = run_model(corner, binary, parameters, "step", 0, 0, STEP_STOP, "model_step_alone")
         tones = run_model(corner, binary, parameters, "two_tone", 1, TWO_TONE_START, TWO_TONE_STOP,
                           "model_two_tone")
-        charge("model")
+        charge(stage)
         check_envelope(step, step_envelope, "step")
         check_envelope(alone, step_envelope, "step")
         check_envelope(tones, two_tone, "two-tone")
@@ -559,7 +594,7 @@ def main():
         figure("rise_error_pct", 100 * abs(assisted - transistors) / transistors)
         figure("two_tone_rms_mv", 1e3 * two_tone_rms(tones))
     except BenchError as error:
-        charge("the stage that failed")
+        charge(f"{stage}, failed")
         report_cpu(spent)
         print(f"tuprise.model_bench: {error}", file=sys.stderr)
         return 1
