@@ -50,6 +50,8 @@ Real-number switching model of the Tuprise loop (model/modulator.sv), stepped ev
 --sample S          CSV interval, a whole number of 25 ps steps (default 50 ps).
 --out OUT.csv       columns time,envelope,output,switch_node,inductor_current,bangbang_current,
                     control (V, A, s; control is VC, envelope the DAC's source voltage).
+--probe 1           adds the columns env_pin,fb,inp,inn,feedforward,derivative (the ENV and FB
+                    pins, the OTA's inputs, FF and FD).
 
 --loop FREQUENCY    loop gain at FREQUENCY (Hz): the envelope stays at --level (default 1.65 V),
                     a sine of --amplitude (default 10 mV) sits between the output and FB, and the
@@ -205,6 +207,7 @@ struct Options {
     bool bangbang = true;
     double start = 0, stop = NAN, settle = 3e-6, sample = 50e-12;
     double loop = NAN, level = 1.65, amplitude = 10e-3;
+    bool probe = false;
 };
 
 double number_argument(const std::string& option, const char* word) {
@@ -230,6 +233,7 @@ Options parse(int argc, char** argv) {
             if (std::strcmp(value, "1") && std::strcmp(value, "0")) fail("--bangbang takes 1 or 0");
             options.bangbang = value[0] == '1';
         }
+        else if (option == "--probe") options.probe = std::strcmp(value, "0") != 0;
         else if (option == "--start") options.start = number_argument(option, value);
         else if (option == "--stop") options.stop = number_argument(option, value);
         else if (option == "--settle") options.settle = number_argument(option, value);
@@ -298,7 +302,8 @@ int run(const Options& options) {
     Envelope envelope = read_envelope(options.envelope);
     FILE* out = std::fopen(options.out.c_str(), "w");
     if (!out) fail("cannot write " + options.out);
-    std::fputs("time,envelope,output,switch_node,inductor_current,bangbang_current,control\n", out);
+    std::fputs("time,envelope,output,switch_node,inductor_current,bangbang_current,control", out);
+    std::fputs(options.probe ? ",env_pin,fb,inp,inn,feedforward,derivative\n" : "\n", out);
     long every = std::lround(options.sample / STEP);
     Model model(envelope, options.settle);
     long first = std::lround(options.start / STEP);
@@ -306,9 +311,13 @@ int run(const Options& options) {
     while (model->time_now < -0.5 * STEP) model.step(options.bangbang, 0.0);
     for (long n = 0; n <= last; n++) {
         if (n >= first && (n - first) % every == 0) {
-            std::fprintf(out, "%.6e,%.6f,%.6f,%.6f,%.6e,%.6e,%.6f\n", n * STEP, envelope(n * STEP),
+            std::fprintf(out, "%.6e,%.6f,%.6f,%.6f,%.6e,%.6e,%.6f", n * STEP, envelope(n * STEP),
                          model->output_voltage, model->switch_node, model->inductor_current, model->array_current,
                          model->control);
+            if (options.probe)
+                std::fprintf(out, ",%.6f,%.6f,%.6f,%.6f,%.6f,%.6f", model->env_pin, model->fb, model->inp, model->inn,
+                             model->feedforward, model->derivative);
+            std::fputc('\n', out);
         }
         if (n < last) model.step(options.bangbang, 0.0);
     }

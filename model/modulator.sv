@@ -211,10 +211,12 @@ module control_network import tuprise_model::*; (
   output real  feedforward,
   output real  derivative,
   output real  env_load,
-  output real  fb_load
+  output real  fb_load,
+  output real  inn,
+  output real  inp
 );
   real r1, r2, r3, c1, c2, c3, top, bottom, lead, rd, cd, cf, rref, cref, bias, gain, pole;
-  real slew, low, high;
+  real slew, low, high, reference;
 
   // States: on the FB side the voltages across C1, C2 and C3 and VC; on the envelope side C1's node, INP and
   // the voltage across C3; the feedforward node's and FD's charges less their inputs' share; REFERENCE.
@@ -259,47 +261,51 @@ module control_network import tuprise_model::*; (
     return dx;
   endfunction
 
+  initial begin
+    network_vector_t zero, constant, column;
+    network_matrix_t implicit;
+    real resistor_scale, capacitor_scale;
+    resistor_scale = corner("resistor_scale");
+    capacitor_scale = corner("capacitor_scale");
+    r1 = NETWORK_R1 * resistor_scale;
+    r2 = NETWORK_R2 * resistor_scale;
+    r3 = NETWORK_R3 * resistor_scale;
+    c1 = NETWORK_C1 * capacitor_scale;
+    c2 = NETWORK_C2 * capacitor_scale;
+    c3 = NETWORK_C3 * capacitor_scale;
+    top = DIVIDER_TOP * resistor_scale;
+    bottom = DIVIDER_BOTTOM * resistor_scale;
+    lead = LEAD * capacitor_scale;
+    rd = DERIVATIVE_R * resistor_scale;
+    cd = DERIVATIVE_C * capacitor_scale;
+    cf = DERIVATIVE_FILTER * capacitor_scale;
+    rref = REFERENCE_R * resistor_scale;
+    cref = REFERENCE_C * capacitor_scale;
+    reference = corner("derivative_reference");
+    bias = reference / (rd + rref);
+    gain = corner("ota_gain");
+    pole = 2 * PI * corner("ota_unity") / gain;
+    slew = corner("ota_slew");
+    low = corner("control_low");
+    high = corner("control_high");
+
+    // The trapezoidal step solves with I - STEP A / 2, whose inverse is kept.
+    for (int i = 0; i < NETWORK_STATES; i++) zero[i] = 0.0;
+    constant = slope(zero, 0.0, 0.0);
+    for (int j = 0; j < NETWORK_STATES; j++) begin
+      network_vector_t unit;
+      unit = zero;
+      unit[j] = 1.0;
+      column = slope(unit, 0.0, 0.0);
+      for (int i = 0; i < NETWORK_STATES; i++)
+        implicit[i][j] = (i == j ? 1.0 : 0.0) - STEP / 2 * (column[i] - constant[i]);
+    end
+    backward = invert(implicit);
+  end
+
   always_ff @(posedge clock) begin
     if (reset) begin
-      network_vector_t zero, constant, column;
-      network_matrix_t implicit;
-      real resistor_scale, capacitor_scale, ff, half;
-      resistor_scale = corner("resistor_scale");
-      capacitor_scale = corner("capacitor_scale");
-      r1 = NETWORK_R1 * resistor_scale;
-      r2 = NETWORK_R2 * resistor_scale;
-      r3 = NETWORK_R3 * resistor_scale;
-      c1 = NETWORK_C1 * capacitor_scale;
-      c2 = NETWORK_C2 * capacitor_scale;
-      c3 = NETWORK_C3 * capacitor_scale;
-      top = DIVIDER_TOP * resistor_scale;
-      bottom = DIVIDER_BOTTOM * resistor_scale;
-      lead = LEAD * capacitor_scale;
-      rd = DERIVATIVE_R * resistor_scale;
-      cd = DERIVATIVE_C * capacitor_scale;
-      cf = DERIVATIVE_FILTER * capacitor_scale;
-      rref = REFERENCE_R * resistor_scale;
-      cref = REFERENCE_C * capacitor_scale;
-      bias = corner("derivative_reference") / (rd + rref);
-      gain = corner("ota_gain");
-      pole = 2 * PI * corner("ota_unity") / gain;
-      slew = corner("ota_slew");
-      low = corner("control_low");
-      high = corner("control_high");
-
-      // The trapezoidal step solves with I - STEP A / 2, whose inverse is kept.
-      for (int i = 0; i < NETWORK_STATES; i++) zero[i] = 0.0;
-      constant = slope(zero, 0.0, 0.0);
-      for (int j = 0; j < NETWORK_STATES; j++) begin
-        network_vector_t unit;
-        unit = zero;
-        unit[j] = 1.0;
-        column = slope(unit, 0.0, 0.0);
-        for (int i = 0; i < NETWORK_STATES; i++)
-          implicit[i][j] = (i == j ? 1.0 : 0.0) - STEP / 2 * (column[i] - constant[i]);
-      end
-      backward <= invert(implicit);
-
+      real ff, half;
       // settled, with no current in R2 or R3 and FB at the envelope
       half = env / 2;
       ff = env * bottom / (top + bottom);
@@ -311,7 +317,7 @@ module control_network import tuprise_model::*; (
       state[INP] <= half;
       state[C3E] <= env - half;
       state[FF_CHARGE] <= (lead + WIRE_FF) * ff - lead * env;
-      state[FD_CHARGE] <= (cd + cf + WIRE_FD) * corner("derivative_reference") - cd * env;
+      state[FD_CHARGE] <= (cd + cf + WIRE_FD) * reference - cd * env;
       state[REFERENCE] <= bias * rref;
       previous_fb <= env;
       previous_env <= env;
@@ -340,8 +346,8 @@ module control_network import tuprise_model::*; (
   // The feedforward divider's lead and the high-pass capacitors carry only the small currents of their
   // nodes' wire loads into the pins, so the pin currents are those of the resistors.
   always_comb begin
-    real inn;
     inn = state[VC] + state[C2F];
+    inp = state[INP];
     control = state[VC];
     feedforward = ff_of(state, previous_env);
     derivative = fd_of(state, previous_fb);
@@ -370,13 +376,16 @@ module pwm_comparator import tuprise_model::*; (
   logic decision;
   edges_t pending;
 
+  initial begin
+    ramp_low = corner("ramp_low");
+    ramp_high = corner("ramp_high");
+    pair_ratio = corner("pair_ratio");
+    delay = corner("comparator_delay");
+    delay_reset = corner("comparator_delay_reset");
+  end
+
   always_ff @(posedge clock) begin
     if (reset) begin
-      ramp_low = corner("ramp_low");
-      ramp_high = corner("ramp_high");
-      pair_ratio = corner("pair_ratio");
-      delay = corner("comparator_delay");
-      delay_reset = corner("comparator_delay_reset");
       previous_difference <= 0.0;
       decision <= 1'b0;
       pending <= no_edges(1'b0);
@@ -436,16 +445,19 @@ module power_stage import tuprise_model::*; (
   real supply, high_on, high_off, low_off, low_on, high_resistance, low_resistance, clamp;
   edges_t pwm;
 
+  initial begin
+    supply = corner("supply");
+    high_on = corner("driver_delay_rise");
+    high_off = corner("driver_delay_fall");
+    low_off = high_on - corner("dead_time_rise");
+    low_on = high_off + corner("dead_time_fall");
+    high_resistance = corner("pmos_resistance") + POWER_PINS;
+    low_resistance = corner("nmos_resistance") + POWER_PINS;
+    clamp = corner("clamp_drop");
+  end
+
   always_ff @(posedge clock) begin
     if (reset) begin
-      supply = corner("supply");
-      high_on = corner("driver_delay_rise");
-      high_off = corner("driver_delay_fall");
-      low_off = high_on - corner("dead_time_rise");
-      low_on = high_off + corner("dead_time_fall");
-      high_resistance = corner("pmos_resistance") + POWER_PINS;
-      low_resistance = corner("nmos_resistance") + POWER_PINS;
-      clamp = corner("clamp_drop");
       pwm <= no_edges(1'b0);
       source <= 0.0;
       source_resistance <= low_resistance;
@@ -522,21 +534,24 @@ module bangbang import tuprise_model::*; (
   input  real  env,
   input  real  fb,
   input  logic enable,
-  output real  array_current,
-  output logic decision
+  output real  array_current
 );
   real offset, hysteresis, delay, current, hold_off, hold_lift;
   real previous_gap, hold_until;
+  logic decision;
   edges_t array;
+
+  initial begin
+    offset = corner("bangbang_offset");
+    hysteresis = corner("bangbang_hysteresis");
+    delay = corner("bangbang_delay");
+    current = corner("bangbang_current");
+    hold_off = corner("bangbang_hold_off");
+    hold_lift = corner("bangbang_hold_lift");
+  end
 
   always_ff @(posedge clock) begin
     if (reset) begin
-      offset = corner("bangbang_offset");
-      hysteresis = corner("bangbang_hysteresis");
-      delay = corner("bangbang_delay");
-      current = corner("bangbang_current");
-      hold_off = corner("bangbang_hold_off");
-      hold_lift = corner("bangbang_hold_lift");
       previous_gap <= 0.0;
       hold_until <= -1.0;
       decision <= 1'b0;
@@ -594,7 +609,7 @@ module board import tuprise_model::*; (
 
   // the output node, from the states and the switch node's source through the LX pin
   function automatic real output_of(input real current, input real capacitor_now, input real bang);
-    real pin, across, esr, load, lx;
+    real pin, across, esr, load;
     pin = 1.0 / (source_resistance + PIN);
     across = 1.0 / INDUCTOR_ACROSS;
     esr = 1.0 / CAPACITOR_ESR;
@@ -664,16 +679,22 @@ module modulator import tuprise_model::*; (
   output real  array_current,
   output real  control,
   output real  fb,
-  output real  env_pin
+  output real  env_pin,
+  output real  feedforward,
+  output real  derivative,
+  output real  inn,
+  output real  inp
 );
   longint steps;
-  real settled_control, feedforward, derivative, env_load, fb_load, source, source_resistance, array_next;
-  logic pwm_edge, pwm_edge_level, decision;
+  real settled_control, env_load, fb_load, source, source_resistance, array_next;
+  logic pwm_edge, pwm_edge_level;
   real pwm_edge_at;
 
   assign time_now = start_time + steps * STEP;
 
   real divider;
+
+  initial divider = BANGBANG_DIVIDER * corner("resistor_scale");
 
   // VC for the duty that holds the output at the envelope, so that the loop starts near its settled state
   function automatic real settled_vc(input real level);
@@ -700,7 +721,6 @@ module modulator import tuprise_model::*; (
       steps <= 0;
       env_pin <= envelope;
       settled_control <= settled_vc(envelope);
-      divider <= BANGBANG_DIVIDER * corner("resistor_scale");
     end else begin
       steps <= steps + 1;
       env_pin <= envelope - (ENVELOPE_SOURCE + PIN) * (env_load + env_pin / divider);
@@ -709,7 +729,7 @@ module modulator import tuprise_model::*; (
 
   control_network network (
     .clock, .reset, .fb, .env(env_pin), .settled_control, .control, .feedforward, .derivative, .env_load,
-    .fb_load);
+    .fb_load, .inn, .inp);
 
   pwm_comparator comparator (
     .clock, .reset, .time_now, .control, .feedforward, .derivative, .pwm_edge, .pwm_edge_at, .pwm_edge_level);
@@ -719,8 +739,7 @@ module modulator import tuprise_model::*; (
     .source_resistance, .switch_node);
 
   bangbang assist (
-    .clock, .reset, .time_now, .env(env_pin), .fb, .enable(bangbang_enable), .array_current(array_next),
-    .decision);
+    .clock, .reset, .time_now, .env(env_pin), .fb, .enable(bangbang_enable), .array_current(array_next));
 
   board output_filter (
     .clock, .reset, .env(envelope), .source, .source_resistance, .array_current(array_next), .injection,
