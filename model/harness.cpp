@@ -38,8 +38,6 @@ Real-number switching model of the Tuprise loop (model/modulator.sv), stepped ev
                     driver_delay_fall dead_time_rise dead_time_fall pmos_resistance
                     nmos_resistance clamp_drop bangbang_offset bangbang_hysteresis bangbang_delay
                     bangbang_current bangbang_hold_off bangbang_hold_lift.
-                    comparator_delay_reset, the comparator's delay when the ramp's reset sweeps
-                    its inputs, may be added; without it the model takes 1.12 ns (tt) and says so.
 --envelope          step: 0.6 V, then 0.6 to 2.2 V in 20 ns from 0.3 us, held (bench/step.sp).
                     two_tone: 0.6 + 1.6 |cos(pi 1 MHz t)| V.
                     FILE.csv: time,envelope pairs, linear between them and held beyond them.
@@ -67,9 +65,6 @@ const char* REQUIRED[] = {
     "driver_delay_rise", "driver_delay_fall", "dead_time_rise", "dead_time_fall", "pmos_resistance",
     "nmos_resistance", "clamp_drop", "bangbang_offset", "bangbang_hysteresis", "bangbang_delay",
     "bangbang_current", "bangbang_hold_off", "bangbang_hold_lift"};
-
-// comparator delay when the ramp's reset sweeps the inputs, from the ramp deck at tt (schematic)
-const double COMPARATOR_DELAY_RESET_TT = 1.12e-9;
 
 std::map<std::string, double> parameters;
 
@@ -111,15 +106,9 @@ void read_parameters(const std::string& path) {
         fail(path + " lacks" + list);
     }
     std::set<std::string> known(std::begin(REQUIRED), std::end(REQUIRED));
-    known.insert("comparator_delay_reset");
     for (const auto& entry : parameters)
         if (!known.count(entry.first))
             std::fprintf(stderr, "modulator: %s: %s is not used by the model\n", path.c_str(), entry.first.c_str());
-    if (!parameters.count("comparator_delay_reset")) {
-        std::fprintf(stderr, "modulator: %s has no comparator_delay_reset; taking %.3g s (tt)\n", path.c_str(),
-                     COMPARATOR_DELAY_RESET_TT);
-        parameters["comparator_delay_reset"] = COMPARATOR_DELAY_RESET_TT;
-    }
 
     auto& p = parameters;
     const char* positive[] = {"supply", "resistor_scale", "capacitor_scale", "ota_gain", "ota_unity", "ota_slew",
@@ -134,8 +123,11 @@ void read_parameters(const std::string& path) {
     if (!(p["control_high"] > p["control_low"])) fail("control_high must lie above control_low");
     // Edges are handed on between blocks one step late, so every delay must span a few steps.
     const double shortest = 4 * STEP;
-    if (p["comparator_delay"] < shortest || p["comparator_delay_reset"] < shortest || p["bangbang_delay"] < shortest)
-        fail("comparator and bang-bang delays must be at least 100 ps");
+    // The comparator's preamp takes 1.6 ns and half its hysteresis of the ramp's slope out of comparator_delay.
+    double slope = (p["ramp_high"] - p["ramp_low"]) / (PERIOD - 0.25e-9 - 1.69e-9);
+    if (p["comparator_delay"] - 1.6e-9 - 16.4e-3 / (2 * slope) < shortest)
+        fail("comparator_delay must exceed the preamp's lag behind the ramp by at least 100 ps");
+    if (p["bangbang_delay"] < shortest) fail("bangbang_delay must be at least 100 ps");
     if (p["driver_delay_rise"] - p["dead_time_rise"] < shortest || p["driver_delay_fall"] < shortest)
         fail("the drivers must take at least 100 ps from PWM to the first switch that moves");
 }

@@ -34,6 +34,16 @@ package tuprise_model;
   localparam real RESET_FALL = 0.3e-9;
   localparam real RESET_END = 1.69e-9;
 
+  // PWM comparator at tt, referred to the ramp pair's input (schematic). The static trips of VC against RAMP
+  // at FF of 0.24, 0.56 and 0.88 V and RAMP of 0 to 0.6 V lie 18.5 mV below the pairs' balance, 16.4 mV apart
+  // rising and falling. The preamp's time constant and input limit fit the pulse widths, edges and the end of
+  // the pulses (at 1.7 ns) as VC falls across the narrowest pulses with FF and FD at a 0.6 V output, within
+  // 0.35 ns.
+  localparam real COMPARATOR_OFFSET = -18.5e-3;
+  localparam real HYSTERESIS = 16.4e-3;
+  localparam real PREAMP = 1.6e-9;
+  localparam real PREAMP_LIMIT = 0.18;
+
   // Netlist values at tt: rppd and cmim of circuit/compensation.sp, circuit/feedforward.sp and circuit/bangbang.sp,
   // each read from the kit's models in an operating point or a 1 MHz AC analysis. The model scales them by
   // resistor_scale and capacitor_scale.
@@ -236,16 +246,16 @@ module control_network import tuprise_model::*; (
 
   function automatic network_vector_t slope(input network_vector_t x, input real fb_now, input real env_now);
     network_vector_t dx;
-    real inn, i1, i2, i3, ib, j1, j2, j3, jb, ff, fd;
-    inn = x[VC] + x[C2F];
-    i1 = (fb_now - inn) / r1;
-    i2 = (inn - x[VC] - x[C1F]) / r2;
-    i3 = (fb_now - inn - x[C3F]) / r3;
-    ib = inn / r1;
+    real inverting, i1, i2, i3, ib, j1, j2, j3, jb, ff, fd;
+    inverting = x[VC] + x[C2F];
+    i1 = (fb_now - inverting) / r1;
+    i2 = (inverting - x[VC] - x[C1F]) / r2;
+    i3 = (fb_now - inverting - x[C3F]) / r3;
+    ib = inverting / r1;
     dx[C1F] = i2 / c1;
     dx[C2F] = (i1 + i3 - ib - i2) / c2;
     dx[C3F] = i3 / c3;
-    dx[VC] = pole * (gain * (x[INP] - inn) - x[VC]);
+    dx[VC] = pole * (gain * (x[INP] - inverting) - x[VC]);
     j1 = (env_now - x[INP]) / r1;
     j2 = (x[INP] - x[C1E]) / r2;
     j3 = (env_now - x[INP] - x[C3E]) / r3;
@@ -360,6 +370,12 @@ endmodule
 
 
 // PWM comparator: the ramp pair VC against RAMP and the feedforward pair FF against FD
+//
+// Both pairs sum into a preamp of one pole, which a Schmitt trigger follows after a fixed delay. Referred to the
+// ramp pair's input, the preamp is driven by the pairs' sum less its offset, held within PREAMP_LIMIT, and the
+// trigger switches where the preamp passes half its hysteresis. The fixed delay is what comparator_delay leaves
+// once the preamp's lag behind the ramp is taken out, so the comparator crosses the ramp as the block does.
+// Narrow pulses then shrink and vanish at low duty as on transistors, where an ideal comparator would pass them.
 module pwm_comparator import tuprise_model::*; (
   input  logic clock,
   input  logic reset,
@@ -371,42 +387,42 @@ module pwm_comparator import tuprise_model::*; (
   output real  pwm_edge_at,
   output logic pwm_edge_level
 );
-  real ramp_low, ramp_high, pair_ratio, delay, delay_reset;
-  real previous_difference;
+  real ramp_low, ramp_high, pair_ratio, delay, decay;
+  real previous_drive, preamp;
   logic decision;
   edges_t pending;
 
   initial begin
+    real slope;
     ramp_low = corner("ramp_low");
     ramp_high = corner("ramp_high");
     pair_ratio = corner("pair_ratio");
-    delay = corner("comparator_delay");
-    delay_reset = corner("comparator_delay_reset");
+    slope = (ramp_high - ramp_low) / (PERIOD + RAMP_PEAK_AT - RESET_END);
+    delay = corner("comparator_delay") - PREAMP - HYSTERESIS / (2 * slope);
+    decay = $exp(-STEP / PREAMP);
   end
 
   always_ff @(posedge clock) begin
     if (reset) begin
-      previous_difference <= 0.0;
+      previous_drive <= -PREAMP_LIMIT;
+      preamp <= -PREAMP_LIMIT;
       decision <= 1'b0;
       pending <= no_edges(1'b0);
       pwm_edge <= 1'b0;
       pwm_edge_at <= 0.0;
       pwm_edge_level <= 1'b0;
     end else begin
-      real difference, at, phase;
+      real drive, next, threshold;
       edges_t queue;
-      difference = control - ramp_at(time_now, ramp_low, ramp_high) + pair_ratio * (feedforward - derivative);
+      drive = clip(control - ramp_at(time_now, ramp_low, ramp_high) + pair_ratio * (feedforward - derivative)
+                   - COMPARATOR_OFFSET, -PREAMP_LIMIT, PREAMP_LIMIT);
+      // exact for a drive that moves linearly over the step
+      next = drive + (preamp - previous_drive) * decay - (drive - previous_drive) * PREAMP / STEP * (1 - decay);
       queue = pending;
-      if ((difference > 0.0) != decision) begin
-        at = crossing(time_now, previous_difference, difference, 0.0);
-        phase = clock_phase(at);
-        // The reset sweeps the inputs past each other about 60 times faster than the ramp, and the comparator
-        // answers that in less than half the time.
-        if (difference > 0.0 && phase >= RESET_FALL_START && phase < RESET_END)
-          queue = push_edge(queue, at + delay_reset, 1'b1);
-        else
-          queue = push_edge(queue, at + delay, difference > 0.0);
-        decision <= difference > 0.0;
+      threshold = decision ? -HYSTERESIS / 2 : HYSTERESIS / 2;
+      if (decision ? next < threshold : next > threshold) begin
+        queue = push_edge(queue, crossing(time_now, preamp, next, threshold) + delay, !decision);
+        decision <= !decision;
       end
       // one edge a step leaves, once due
       if (queue.count > 0 && queue.at[0] < time_now + STEP) begin
@@ -417,7 +433,8 @@ module pwm_comparator import tuprise_model::*; (
       end else
         pwm_edge <= 1'b0;
       pending <= queue;
-      previous_difference <= difference;
+      previous_drive <= drive;
+      preamp <= next;
     end
   end
 endmodule
@@ -705,7 +722,7 @@ module modulator import tuprise_model::*; (
     dead = (corner("dead_time_rise") + corner("dead_time_fall")) / PERIOD;
     duty = (level + current * (INDUCTOR_SERIES + PIN) + (1 - dead) * current * low + dead * corner("clamp_drop"))
            / (corner("supply") - current * high + current * low);
-    rise = RESET_FALL_START + RESET_FALL / 2 + corner("comparator_delay_reset");
+    rise = RESET_FALL_START + RESET_FALL / 2 + corner("comparator_delay") / 2;
     fall_crossing = rise + duty * PERIOD + corner("driver_delay_rise") - corner("driver_delay_fall")
                     - corner("comparator_delay");
     ramp = ramp_at(CLOCK_EDGE + fall_crossing, corner("ramp_low"), corner("ramp_high"));
