@@ -39,6 +39,12 @@ package tuprise_model;
   // rising and falling. The preamp's time constant and input limit fit the pulse widths, edges and the end of
   // the pulses (at 1.7 ns) as VC falls across the narrowest pulses with FF and FD at a 0.6 V output, within
   // 0.35 ns.
+  // How far the OTA's drive, in volts of VC, runs past each limit while its first stage saturates. They set
+  // when VC leaves its limits in the transistor step at tt (schematic): the upper one 332.0 ns against 332.5 ns,
+  // the lower one 389.2 and 950.6 ns against 386.5 and 950.6 ns.
+  localparam real OTA_OVERRANGE_LOW = 1.5;
+  localparam real OTA_OVERRANGE_HIGH = 0.2;
+
   localparam real COMPARATOR_OFFSET = -18.5e-3;
   localparam real HYSTERESIS = 16.4e-3;
   localparam real PREAMP = 1.6e-9;
@@ -234,7 +240,7 @@ module control_network import tuprise_model::*; (
                  REFERENCE = 9;
   network_vector_t state;
   network_matrix_t backward;
-  real previous_fb, previous_env;
+  real previous_fb, previous_env, drive;
 
   function automatic real ff_of(input network_vector_t x, input real env_now);
     return (x[FF_CHARGE] + lead * env_now) / (lead + WIRE_FF);
@@ -323,6 +329,7 @@ module control_network import tuprise_model::*; (
       state[C2F] <= half - settled_control;
       state[C3F] <= env - half;
       state[VC] <= settled_control;
+      drive <= settled_control;
       state[C1E] <= half;
       state[INP] <= half;
       state[C3E] <= env - half;
@@ -333,7 +340,7 @@ module control_network import tuprise_model::*; (
       previous_env <= env;
     end else begin
       network_vector_t at_start, at_end, zero, driven, stepped;
-      real vc;
+      real drive_next;
       for (int i = 0; i < NETWORK_STATES; i++) zero[i] = 0.0;
       at_start = slope(state, previous_fb, previous_env);
       at_end = slope(zero, fb, env);
@@ -344,10 +351,13 @@ module control_network import tuprise_model::*; (
         for (int j = 0; j < NETWORK_STATES; j++)
           stepped[i] = stepped[i] + backward[i][j] * driven[j];
       end
-      // The OTA's slew and output limits act on VC after the linear step.
-      vc = clip(stepped[VC], state[VC] - slew * STEP, state[VC] + slew * STEP);
-      stepped[VC] = clip(vc, low, high);
+      // The OTA's slew and output limits act on VC after the linear step. Past a limit the OTA's drive keeps
+      // slewing until its first stage saturates, and VC leaves the limit only once the drive is back.
+      drive_next = clip(drive + clip(stepped[VC] - state[VC], -slew * STEP, slew * STEP),
+                        low - OTA_OVERRANGE_LOW, high + OTA_OVERRANGE_HIGH);
+      stepped[VC] = clip(drive_next, low, high);
       state <= stepped;
+      drive <= drive_next;
       previous_fb <= fb;
       previous_env <= env;
     end
