@@ -363,8 +363,8 @@ module control_network import tuprise_model::*; (
     end
   end
 
-  // The feedforward divider's lead and the high-pass capacitors carry only the small currents of their
-  // nodes' wire loads into the pins, so the pin currents are those of the resistors.
+  // Pin currents. What the envelope pushes into the feedforward divider leaves through its lower resistor, its
+  // 10 fF wire load aside. FB's share through CD is left out: it drops microvolts across FB's 0.1 ohm.
   always_comb begin
     inn = state[VC] + state[C2F];
     inp = state[INP];
