@@ -1,12 +1,14 @@
-"""Datasheet plots from a sign-off run (the envelope step, the 1 MHz sine, the trip samples) and from the
-efficiency sweep that make efficiency-sweep runs."""
+"""Datasheet plots from a sign-off run (the envelope step, the 1 MHz sine, the trip samples, the model's two-tone run
+and its loop gain) and from the efficiency sweep that make efficiency-sweep runs."""
 
 import argparse
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -97,6 +99,57 @@ def efficiency(sweeps, out, run_name):
     plt.close(figure)
 
 
+def two_tone(folder, corner, out, run_name):
+    table = np.genfromtxt(Path(folder) / "model" / corner / "model_two_tone.csv", delimiter=",", names=True)
+    if table.size < 2:
+        raise measure.MeasureError(f"{folder}/model/{corner}/model_two_tone.csv holds no run")
+    time = table["time"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=90, sharex=True)
+    top.plot(time * 1e9, table["envelope"], color="grey", linewidth=0.8, label="envelope")
+    top.plot(time * 1e9, table["output"], color="tab:blue", linewidth=0.8, label="output")
+    top.set_ylabel("V")
+    top.legend(fontsize=7, loc="lower right")
+    top.set_title(f"two-tone envelope 0.6 + 1.6 |cos(pi 1 MHz t)| V at {corner}, BB_EN high\n"
+                  f"model with parameters from block simulations, bench model, {run_name}", fontsize=8)
+    bottom.plot(time * 1e9, 1e3 * (table["output"] - table["envelope"]), color="tab:red", linewidth=0.6)
+    bottom.set_ylabel("output less envelope (mV)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(out / f"two_tone_{corner}.png")
+    plt.close(figure)
+
+
+def loop_gain(folder, corner, out, run_name, binary="build/model/modulator"):
+    parameters = Path(folder) / "model" / corner / "model.params"
+    if not parameters.is_file():
+        raise measure.MeasureError(f"{parameters} does not exist")
+    frequencies, gains, phases = [], [], []
+    for frequency in np.geomspace(0.5e6, 40e6, 19):
+        done = subprocess.run([binary, "--params", str(parameters), "--loop", f"{frequency:.6g}"],
+                              capture_output=True, text=True)
+        words = done.stdout.split()
+        if done.returncode != 0 or len(words) != 3:
+            raise measure.MeasureError(f"the model's loop run at {frequency:.3g} Hz failed: {done.stderr.strip()}")
+        frequencies.append(float(words[0]))
+        gains.append(float(words[1]))
+        phases.append(float(words[2]))
+    phases = np.degrees(np.unwrap(np.radians(phases)))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=90, sharex=True)
+    top.semilogx(frequencies, gains, marker=".", color="tab:blue")
+    top.axhline(0, color="black", linewidth=0.6)
+    top.set_ylabel("loop gain (dB)")
+    top.set_title(f"loop gain at 1.65 V, {corner}, 10 mV injected between the output and FB\n"
+                  f"model with parameters from block simulations, bench model, {run_name}", fontsize=8)
+    bottom.semilogx(frequencies, phases, marker=".", color="tab:red")
+    bottom.set_ylabel("phase (degrees)")
+    bottom.set_xlabel("frequency (Hz)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / f"loop_gain_{corner}.png")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default="build/signoff/tuprise/spec")
@@ -114,6 +167,8 @@ def main(argv=None):
             step(args.folder, args.corner, out, args.run)
             sine(args.folder, args.corner, out, args.run)
             trip(args.folder, out, args.run)
+            two_tone(args.folder, args.corner, out, args.run)
+            loop_gain(args.folder, args.corner, out, args.run)
     except (OSError, KeyError, ValueError, raw.RawError, measure.MeasureError) as error:
         print(f"tuprise.figures: {error}", file=sys.stderr)
         return 1
