@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/tuprise.toml
 CONFIGS = $(CONFIG) signoff/bangbang.toml
 
-.PHONY: test unit signoff step model plots figures efficiency-sweep layout extraction picture
+.PHONY: test unit signoff step model plots figures efficiency-sweep half-unit-model layout extraction picture
 
 # The whole check: measurement library tests, then the sign-off runs, the open items and the CPU log.
 # Both configurations simulate the drawn bang-bang block, so its merged extraction is built first.
@@ -75,6 +75,20 @@ picture: layout
 
 # The real-number switching model, built by Verilator into build/model/modulator with plain -O2.
 VERILATOR ?= verilator
+# How the planted half-width unit moves the model's step rise at tt. The model bench runs on the project and on a
+# copy of its tracked files with the fault's patch, each with its own drawing and extraction.
+half-unit-model: extraction model-binary
+	rm -rf build/half_unit build/half_unit_normal
+	mkdir -p build/half_unit
+	git ls-files -z | xargs -0 tar cf - | tar xf - -C build/half_unit
+	cd build/half_unit && patch -p1 < tests/faults/bangbang_half_unit.patch && $(MAKE) extraction model-binary
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/half_unit_normal
+	cd build/half_unit && $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/faulted
+	@for run in build/half_unit_normal build/half_unit/build/faulted; do \
+	    echo "== $$run"; grep -E "^(bangbang_current_ma|model_rise_ns|transistor_rise_ns|rise_error_pct) =" \
+	        $$run/spec/model/tt/command.log || exit 1; \
+	done
+
 .PHONY: model-binary
 model-binary: build/model/modulator
 

@@ -196,6 +196,13 @@ The bangbang bench at tt took 145 CPU seconds with it against 5.6 with the finge
 with the summed width and junctions, 76 transistors, and keeps the wiring's resistors and capacitors as extracted.
 Both configurations simulate the merged netlist, which make extraction writes before the sign-off runs.
 
+**A narrow unit shorted VBP to VDDP.** With the planted half-width unit the script drew an array 150 um wide under
+a field of hold capacitors 184 um wide, so a plate's VDDP bottom plate covered the Metal5 landing of the VBP spine
+2 um outside the array, and LVS found VBP's sixteen gates on VDDP. Fix: the script widens the column pitch until the
+field clears the spine and the BB tree's trunks clear the tap columns, and refuses a drawing where a plate still
+reaches the spine. The drawn unit's pitch is unchanged (same extraction), and the planted fault's copy now passes LVS
+and reads 47.8 to 51.7 mA of array current at the four corners (signoff run of signoff/bangbang.toml, faults only).
+
 **Tap contacts too near the Activ edge.** DRC found the taps' last contacts enclosed by less Activ than the kit's
 Cnt.c rule asks, 0.07 um. Fix: contacts start 0.2 um in and the last one stays 0.07 um inside.
 
