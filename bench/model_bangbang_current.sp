@@ -47,7 +47,8 @@ Cpad_bb_en bb_en vssa 1p
 
 * The output starts where the buck held it, and the envelope steps 2 ns later, as in the bang-bang bench.
 .ic v(out)=0.6
-.tran 0.2n 300n
+* An array at half its current needs about 430 ns to bring the output to its trip point.
+.tran 0.2n 600n
 .control
 set num_threads=1
 save v(env) v(fb) v(vdda) v(xbangbang.on) i(vsense)

@@ -529,7 +529,7 @@ def blocks(corner):
     parameters = simulate(corner, "model_bangbang_trip")
     trip = bangbang_trip(read(corner, "model_bangbang_trip", "transient", 1550e-9), parameters)
     simulate(corner, "model_bangbang_current")
-    found, delays = bangbang(trip, read(corner, "model_bangbang_current", "transient", 300e-9))
+    found, delays = bangbang(trip, read(corner, "model_bangbang_current", "transient", 600e-9))
     values |= found
     return values, delays
 
