@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/tuprise.toml
 CONFIGS = $(CONFIG) signoff/bangbang.toml
 
-.PHONY: test unit signoff step model plots figures efficiency-sweep half-unit-model layout extraction picture
+.PHONY: test unit signoff step model averaged-model plots figures efficiency-sweep half-unit-model layout extraction picture
 
 # The whole check: measurement library tests, then the sign-off runs, the open items and the CPU log.
 # Both configurations simulate the drawn bang-bang block, so its merged extraction is built first.
@@ -32,7 +32,11 @@ signoff: extraction
 step:
 	$(SIGNOFF) sim $(CONFIG) step --corner tt
 
-model:
+# The switching model against the transistors at tt, with its parameters from the block decks.
+model: extraction
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+averaged-model:
 	$(PYTHON) design/loop.py
 
 plots:

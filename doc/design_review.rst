@@ -5,7 +5,7 @@ The plan of Tuprise was reviewed before any design work, by reading and arithmet
 shows. The table keeps each finding with the fix that went into the plan or the design, the test or run that covers
 it, and what that run has shown so far. R1 to R11 are the review of the plan; R12 and R13 came from a second reading
 of the plan and the specification; R14 to R26 follow in their own table. "Model" marks a figure of the averaged model
-(design/loop.py, `make model` of this commit), "schematic" one of an ngspice run of the transistor netlist, and
+(design/loop.py, `make averaged-model`), "schematic" one of an ngspice run of the transistor netlist, and
 "extracted" one of a run that simulates the bang-bang block's merged extraction with the other blocks' schematics,
 each with the bench and corner that made it. The sign-off run named here is the one in the README.
 
@@ -260,7 +260,7 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
 Model against transistors
 -------------------------
 
-The averaged model (design/loop.py, `make model` of this commit) against the transistors (extracted, sign-off run of
+The averaged model (design/loop.py, `make averaged-model`) against the transistors (extracted, sign-off run of
 5222d93). The model has no switching ripple and no dead-time distortion beyond a fixed term, so it reads low on the
 sine, and it counts the array's turn-ons without the hold-off, which it leaves out.
 
