@@ -382,3 +382,185 @@ with the second attempt's rails the peak reaches 4.0 V at 45 to 50 mA of inducto
 1.65 V already carries (3.985 V). Ten times the clamp gave 4.04 V at 196 mA on a driver bench loaded to draw the
 step's current. The 4.0 V limit is out of reach at 3.6 V with these devices (driver bench and DC runs of the kit's
 Schottky model, schematic, outside CI).
+
+Efficiency
+----------
+The stretch row asks for 80 % at 1.65 V into 50 ohm at tt, 68.1 mW of input for 54.5 mW out. The sign-off run gives
+77.8 %. We metered each block's supply, each switch's drain and each clamp in a copy of the steady deck at tt, read
+over the deck's window from 0.4 to 0.9 us (schematic with the bang-bang block's extraction, single ngspice run outside
+CI). Out of 70.19 mW in, 54.64 mW reached the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loss at tt
+     - mW
+   * - PWM comparator, OTA, ramp, bang-bang comparator on VDDA
+     - 1.47, 1.10, 0.52, 0.45
+   * - 20 uA reference from the control supply
+     - 0.07
+   * - drivers, dead-time logic on VDDP
+     - 3.85, 0.36
+   * - PMOS switch while on, while LX rises
+     - 2.15, 1.79
+   * - NMOS switch while on
+     - 1.05
+   * - low clamp, reverse leakage while LX is high (0.32 mA), conduction in the dead times
+     - 0.55, 0.37
+   * - high clamp, reverse leakage while LX is low (0.17 mA)
+     - 0.27
+   * - bang-bang array bias on VDDP
+     - 0.36
+   * - inductor's series and parallel resistance
+     - 0.60, 0.88
+
+The switch lines carry their drains' capacitive current as well, so the lines add to 0.36 mW more than the 15.55 mW
+lost. The clamps cost more than the budget's dead-time line. Their reverse leakage is 0.82 mW, and at 1.65 V they put
+4.4 pF on the switch node against 0.67 pF for both switches' drains (an AC run of the devices alone at tt), which the
+PMOS charges hard at every rising edge. To compare sizes at one current we replaced the inductor of the driver bench
+by a fixed triangle of 15.5 to 50.5 mA locked to the PWM, and read the power stage's loss (drivers, dead-time logic,
+switches and clamps) over its last four periods. It gave 10.24 mW at tt. Switch widths 10 to 15 % either side of
+today's moved it by less than 0.1 mW, so the switches sit at their least loss, but the drivers were oversized. The
+driver chains at half their width gave 9.58 mW and at 0.4 times 9.52 mW (scratch copies of the driver bench,
+schematic, outside CI).
+
+**Drivers at 0.4 times their width, kept.** The drivers took 3.85 mW against 2.0 mW for the switch gates' own 3.7 pF
+at 3.3 V and 50 MHz, because a taper of 3.5 ends in last stages of 420 and 245 um whose own charge and crossover
+current cost more than their faster edges save in the switches. Every driver stage is now 0.4 times as wide, so the
+last stages drive gates nine and 6.5 times their own input width, the dead-time buffers are 0.6 times as wide, and the
+switch gates' edges at tt grow from 0.22 to 0.45 ns (GP) and from 0.17 to 0.35 ns (GN). The slower gates shortened the
+dead times to 0.31 ns at fast_cold in the scratch bench, so the request stacks went from 8 to 4 um and the GP sense
+PMOS from 6 to 15 um, which moves the sense points from 1.3 to 1.1 V on GN and from 1.9 to 2.1 V on GP. The steady
+deck at tt reads 78.80 %, with 1.05 mW less on VDDP and the control current unchanged at 1093.8 uA. The metered copy
+then gives 2.90 mW in the drivers and 0.22 mW in the dead-time logic, while the PMOS's turn-on grows from 1.79 to 2.02
+mW and the low clamp's dead-time conduction from 0.37 to 0.46 mW. The table gives every row we ran (signoff sim of the
+named bench and corner, schematic with the bang-bang block's extraction), against the README's sign-off figures, or
+for the step deck at fast_cold against the circuit before in the same deck. The NMOS switch's stress, an open row,
+moves 8 mV further out and the sine deck's tracking at slow_hot loses 4.4 mV of its margin. The other rows hold or
+improve. We did not run the step deck at tt, the stability deck at tt and slow_cold, the sine deck at tt, slow_cold
+and fast_cold, the start-up deck at tt, slow_cold and fast_cold or the steady deck at slow_cold. The driver bench at
+the crossed corner fast_wcs (outside CI) gives 0.386 and 0.376 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - before
+     - drivers at 0.4
+   * - steady efficiency (%), ripple (mV), error (mV)
+     - tt
+     - 77.8, 25.2, 2.81
+     - 78.80, 23.5, 0.51
+   * -
+     - fast_cold
+     - 76.6, 26.1, 0.126
+     - 78.1, 25.1, 1.60
+   * -
+     - slow_hot
+     - 77.8, 27.5, 10.5
+     - 78.2, 22.9, 6.07
+   * - dead time rising, falling (ns)
+     - tt
+     - 0.507, 0.525
+     - 0.534, 0.513
+   * -
+     - slow_hot
+     - 0.709, 0.728
+     - 0.769, 0.734
+   * -
+     - slow_cold
+     - 0.605, 0.621
+     - 0.660, 0.634
+   * -
+     - fast_cold
+     - 0.379, 0.400
+     - 0.386, 0.376
+   * - step rise (ns), assist ratio, extra turn-ons
+     - slow_hot
+     - 36.6, 2.6, 2
+     - 36.9, 2.66, 2
+   * -
+     - slow_cold
+     - 37.1, 2.5, 0
+     - 37.2, 2.55, 0
+   * -
+     - fast_cold
+     - 31.2, 1.55, 0
+     - 31.2, 1.59, 0
+   * - PMOS, NMOS switch stress (V)
+     - fast_cold
+     - 4.168, 4.204
+     - 4.170, 4.212
+   * - plateau error at 0.6 and 2.2 V (mV)
+     - slow_hot
+     - 33.3, 69.5
+     - 29.7, 60.9
+   * -
+     - slow_cold
+     - 16.8, 43.5
+     - 14.5, 35.7
+   * -
+     - fast_cold
+     - 20.6, 40.9
+     - 20.6, 38.4
+   * - plateau ripple at 0.6 and 2.2 V (mV)
+     - slow_hot
+     - 30.3, 29.8
+     - 29.5, 30.2
+   * -
+     - slow_cold
+     - 22.2, 18.3
+     - 22.8, 15.3
+   * -
+     - fast_cold
+     - 296.4, 37.7
+     - 88.2, 34.0
+   * - overshoot (%), settling (ns)
+     - slow_hot
+     - 1.91, 785.0
+     - 1.60, 767.8
+   * -
+     - fast_cold
+     - 9.05, 149.7
+     - 7.27, 142.4
+   * - tracking (mV)
+     - slow_hot
+     - 85.8
+     - 90.2
+   * - start-up (ns)
+     - slow_hot
+     - 1545
+     - 1566
+   * - driver power, driver bench (mW)
+     - tt
+     - 4.14
+     - 3.09
+
+**Less control current, not kept.** The PWM comparator and the OTA take 2.6 mW on VDDA. On top of the drivers above,
+the OTA's output stage went from 200 to 150 uA (pull-up 75 um, output device 22.5 um, at the load's density), the
+comparator's four tails from 60 to 45 uA with both degeneration resistors 4/3 as long, so that the linear range and
+the feedforward fraction hold, and its second stage to half width. The control current fell from 1093.8 to 917.5 uA.
+The OTA bench kept 70.9, 68.8, 71.4 and 78.5 degrees of phase margin (tt, fast_cold, slow_hot, slow_cold) and a
+crossover of 30.3 to 45.4 MHz, but its slew fell from 268 to 441 V/us to 186 to 253 V/us. The comparator alone, with a
+0.72 V ramp in 18.8 ns past a fixed VC, took 0.59 ns longer at tt and 0.73 ns at slow_hot (scratch deck, schematic,
+outside CI). The steady deck at tt reads 79.55 %, 29.8 mV of ripple and 4.6 mV of error. The settled start is tabled
+for the old comparator, so the output began 21 mV high and was still 9.5 mV high and falling at 0.4 us, and that tail
+is most of the extra ripple. At slow_cold it reads 81.1 %, 30.3 and 11.1 mV. The step deck at fast_cold gives 4.176
+and 4.209 V of switch stress, and 25.1 and 50.6 mV of error and 270 and 42.5 mV of ripple at the plateaus' ends,
+against 20.6, 38.4, 88 and 34 mV with the drivers alone. Two open rows move the wrong way and the 2.2 V end's ripple
+passes 40 mV, so we reverted it.
+
+**High clamp at half its cells, not kept.** In steady regulation the inductor current stays between about 15 and 50
+mA, so the high clamp only leaks and adds capacitance to LX. It carries the reverse current of the falling step. On
+top of the drivers above it went from 1000 to 500 cells. The fixed-current driver bench, with the old drivers, gave
+0.27 mW less. The steady deck at tt reads 79.06 %, 22.1 mV of ripple and 0.34 mV of error, and the step deck at
+fast_cold puts 4.372 V on the NMOS switch against 4.212 V, 0.16 V further over its open row, and 4.171 V on the PMOS
+switch. Not kept.
+
+**80 % not reached.** The best kept figure is 78.80 % at tt (steady deck, schematic with the bang-bang block's
+extraction), 14.7 mW of loss against the 13.6 mW that 80 % allows. The three changes' savings together would give
+about 79.7 %. What is left is set by other rows. The comparator's delay and the OTA's slew, which the second attempt
+showed the range rows to need, hold the control blocks near 3.6 mW. The clamps' 1.2 mW, and their share of the PMOS's
+1.8 mW turn-on loss, hold the stress rows where they are. The drawn bang-bang block takes 0.8 mW idle, the inductor
+1.5 mW, and the switches sit at their least loss.
