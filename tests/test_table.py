@@ -37,3 +37,11 @@ def test_garbled_report_fails(in_root, tmp_path):
     (tmp_path / "spec" / "values.csv").write_text((CASE / "run" / "spec" / "values.csv").read_text())
     (tmp_path / "report.json").write_text('{"checks": {')
     assert table.main(["tests/cases/table/signoff/config.toml", str(tmp_path)]) == 1
+
+
+def test_markdown_rows(in_root):
+    text = table.table("tests/cases/table/signoff/config.toml", CASE / "run" / "spec", CASE / "run" / "report.json", CASE,
+                       markdown=True)
+    lines = text.splitlines()
+    assert lines[0] == "| row | limit | tt | slow_hot | slow_cold | fast_cold | netlist, verdict |"
+    assert "| rise | at most 150 ns | 34.0 |  |  | 160.2 | schematic, bang-bang block extracted, missed, open |" in lines

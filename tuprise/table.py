@@ -93,20 +93,23 @@ def read_status(path, pending):
     return status
 
 
-def table(config, spec, report, root):
+def table(config, spec, report, root, markdown=False):
     rows, benches = read_rows(config)
     values = read_values(Path(spec) / "values.csv")
     status = read_status(report, (root / "signoff" / "pending").read_text())
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit",
-             *[f"     - {corner}" for corner in CORNERS], "     - netlist, verdict"]
+    cells = [["row", "limit", *CORNERS, "netlist, verdict"]]
     for row in rows:
-        name = row["name"]
-        corners = values.get(name, {})
-        lines.append(f"   * - {name}")
-        lines.append(f"     - {limit(row)}")
-        lines.extend(f"     - {cell(corners.get(corner, []))}".rstrip() for corner in CORNERS)
+        corners = values.get(row["name"], {})
         bench = benches.get(row["figure"].split(".")[0])
-        lines.append(f"     - {netlist(bench, root)}, {status.get(name, 'not judged')}")
+        cells.append([row["name"], limit(row), *[cell(corners.get(corner, [])) for corner in CORNERS],
+                      f"{netlist(bench, root)}, {status.get(row['name'], 'not judged')}"])
+    if markdown:
+        lines = [f"| {' | '.join(line)} |" for line in cells]
+        return "\n".join([lines[0], "|" + "---|" * len(cells[0]), *lines[1:]])
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for line in cells:
+        lines.append(f"   * - {line[0]}")
+        lines.extend(f"     - {entry}".rstrip() for entry in line[1:])
     return "\n".join(lines)
 
 
@@ -114,10 +117,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", help="the configuration, such as signoff/tuprise.toml")
     parser.add_argument("run", help="the run's folder, such as build/signoff/tuprise")
+    parser.add_argument("--markdown", action="store_true", help="a Markdown table, for the README")
     args = parser.parse_args(argv)
     run = Path(args.run)
     try:
-        print(table(args.config, run / "spec", run / "report.json", Path(args.config).resolve().parent.parent))
+        print(table(args.config, run / "spec", run / "report.json", Path(args.config).resolve().parent.parent,
+                    args.markdown))
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"tuprise.table: {error}", file=sys.stderr)
         return 1
