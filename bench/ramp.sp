@@ -24,8 +24,8 @@ Xcomparator vc ramp ff fd pwm ib_cmp vdda vssa pwm_comparator
 Vvc vc vssa 0.4
 Vff ff vssa 0.686
 Vfd fd vssa {vdd/6}
-* the dead-time block's input on PWM
-Cpwm pwm vssa 26f
+* the dead-time block's input and PWM's wire
+Cpwm pwm vssa 60f
 
 * the other bias outputs, each into its PMOS diode
 XM_OTA ib_ota ib_ota vdda vdda sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u

@@ -136,7 +136,9 @@ bang-bang block extracted).
 integration and with a 1 fF shunt on every node. A step cap of 0.1 ns, a truncation tolerance of 7 or a reltol of
 1e-4 let the stopped samples through at 1.5 to 3.7 times the CPU time, and a 10 fF shunt moved the ramp's amplitude
 by 3 %. The deck had left PWM unloaded. Fix: PWM carries the dead-time block's 26 fF, as in the product, and with
-trapezoidal integration all 120 samples finish (signoff sim of bench ramp, schematic, 0.2168 to 0.2304).
+trapezoidal integration all 120 samples finish (signoff sim of bench ramp, schematic, 0.2168 to 0.2304). Once the
+smaller drivers brought the dead-time block's input to about 20 fF, the deck took the product's whole load on PWM,
+that input and PWM's 40 fF wire, 60 fF in all, and all 120 samples finish with 0.2163 to 0.2305.
 
 **The sign-off run over its CPU budget, open.** The first run of this loop with the drawn block took 211.9
 CPU-minutes on an 8-core machine, 62 of them in the step deck at a truncation tolerance of 7. With the step deck at the
