@@ -573,3 +573,38 @@ about 79.7 %. What is left is set by other rows. The comparator's delay and the 
 showed the range rows to need, hold the control blocks near 3.6 mW. The clamps' 1.2 mW, and their share of the PMOS's
 1.8 mW turn-on loss, hold the stress rows where they are. The drawn bang-bang block takes 0.8 mW idle, the inductor
 1.5 mW, and the switches sit at their least loss.
+
+Switching model
+---------------
+
+Figures in this section are from the model bench (`signoff sim signoff/tuprise.toml model`) and the model's own
+block decks, schematic with the bang-bang block's merged extraction, outside CI unless a sign-off run is named.
+
+**The model passed pulses that the transistors drop.** With an ideal comparator after the two pairs the model
+regulated 0.6 V with clean pulses of about 3.6 ns, where the step deck skips pulses. The PWM comparator stops passing
+pulses below about 1.7 ns, because its preamp has a lag of about 1.6 ns and limits its input. Fix: the model's
+comparator is a preamp of one pole with an input limit, an offset of -18.5 mV and 16.4 mV of hysteresis, fitted at tt
+to a deck that lets VC fall across the narrowest pulses. The model then alternates duties of 0.38 and 0 at 0.6 V.
+These four values are tt constants, since no corner name carries them yet.
+
+**Two readings of the comparator's delay.** The model's own comparator deck timed the comparator from the ramp's crossing of
+its static trip (2.67 ns at tt), and the model bench from the ramp's crossing of the pairs' balance (3.09 ns), which
+includes the offset's 0.25 ns at the ramp's slope. The model takes the bench's value and adds its own offset, so it
+counts that quarter of a nanosecond twice. The step's rise moved by less than 0.1 ns between the two readings, so we
+left it.
+
+**The OTA's unity-gain frequency is not a crossing.** The Miller zero flattens the OTA's gain, so its gain reaches
+one near 430 MHz, and a one-pole model with that frequency had twice the gain at the loop's crossover. The model
+bench reads ota_unity as the gain-bandwidth product between 1 and 10 MHz with the networks on VC (188 MHz at tt).
+
+**The bang-bang comparator lags 16 to 19 ns.** The averaged model took 5 ns. On the extraction the divider and
+offset network take about 4.5 ns, the three stages about 10 ns, most of it the third stage's 20 uA pull-up charging
+the inverter, and the array about 1 ns more to half its current. The model bench takes each trip reading back by its
+sweep rate times this lag, so that the model, which adds one delay to every crossing, switches where the
+transistors do (85.4 mV at tt against the trip deck's 85.8 mV). The hold-off then reads 299 to 328 ns and the lift
+180 to 206 mV, where the design aimed at 300 ns and 160 mV.
+
+**A weak array never reached its trip point in the bench's deck.** Under the planted half-width unit the array's
+49.8 mA brings the output of the current deck to its trip point only after about 430 ns, and the 300 ns deck ended
+first, so the bench stopped. Fix: the deck runs 600 ns. `make half-unit-model` then gives a rise of 42.1 ns on
+transistors and 42.0 ns in the model, against 34.0 and 34.0 ns without the fault, at tt.
