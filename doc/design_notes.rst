@@ -275,6 +275,11 @@ integrator supplies through the loop's slow pole, overshooting as it does. A fee
 would add to the 2.2 V plateau's error (regulation_range), which already sits high, and a faster integrator cost 13
 degrees of phase margin in the model. With the reference without memory and the 35 ns reference above, these are the
 attempts recorded for settling_fast.
+The deck's start is not the cause. Its output still falls by about 4 mV each 100 ns when the step comes at 0.6 us
+(7.7 mV over 1.4 V at tt, 13.8 mV at slow_hot), but with the step at 1.2 us the settling reads 621 ns at tt and
+596 ns at slow_hot, with the smaller drivers (stability deck, schematic with the bang-bang block extracted, outside
+CI). The switching model, which starts settled and holds the switches' resistance, settles the same step in 333 ns
+at tt with 0.84 % of overshoot, so the transistors' tail comes from something the model leaves out.
 
 **A settling figure that read its own tail as settled (R24).** The stability figure took its final level from the
 last 200 ns, so a 20 mV, 500 ns tail that truly enters the band near 690 ns read 479 ns. Fix: the level comes from

@@ -112,20 +112,25 @@ same run, drawn by `make figures`), and the bang-bang block's layout (drawn by `
 ## Using it
 
 The project needs these tools on the machine: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the
-kit's PCells, GNU time, Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib and pytest, from
-PyPI), and `signoff`, the sign-off command, which judges every row of the specification over the corners, and DRC,
-LVS and extraction of the drawn block. Only a `signoff run` whose last line reads
+kit's PCells, Verilator (5) with g++, GNU time, Python 3 with the packages in requirements.txt (numpy, scipy,
+matplotlib and pytest, from PyPI), and `signoff`, the sign-off command, which judges every row of the specification
+over the corners, and DRC, LVS and extraction of the drawn block. Only a `signoff run` whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that the rows in signoff/pending are still open.
 
-    make step        # the 0.6 to 2.2 V step at the typical corner, with its figures
-    make layout      # build/layout/bangbang.gds from layout/bangbang.py
-    make extraction  # the bang-bang block's extraction, with its parallel fingers merged
-    make test        # the measurement library's tests, then signoff run on both configurations, the open items
-                     # and the CPU log
+    make step              # the 0.6 to 2.2 V step at the typical corner, with its figures
+    make model             # the switching model against the transistors at tt, parameters from block decks
+    make model-binary      # build/model/modulator, the Verilator build of model/modulator.sv
+    make layout            # build/layout/bangbang.gds from layout/bangbang.py
+    make extraction        # the bang-bang block's extraction, with its parallel fingers merged
+    make test              # the measurement library's tests, then signoff run on both configurations, the open
+                           # items and the CPU log
 
-`make model` prints the averaged model's predictions at every corner, `make figures` draws the step and sine
-plots above from the raw files of the last `make test`, and `make picture` draws doc/bangbang_layout.png from the
-GDS. CI runs `.ci/run`, which installs GNU time and the Python packages, checks for the tools above and calls
+Longer records are make targets outside CI. `make efficiency-sweep RUN=...` runs the steady deck at five outputs
+from 0.6 to 2.2 V at tt and fast_cold and draws doc/efficiency_sweep.png, `make half-unit-model` runs the model bench
+at tt on the project and on a copy with the planted half-width unit, `make figures RUN=...` draws the datasheet's
+plots from the raw files and the model runs of the last `make test`, `make picture` draws doc/bangbang_layout.png
+from the GDS, and `make averaged-model` prints the averaged model's predictions. CI runs `.ci/run`, which installs
+GNU time, Verilator, g++ and the Python packages where they are missing, checks for the tools above and calls
 `make test`.
 
 ## Layout of the project
@@ -133,10 +138,11 @@ GDS. CI runs `.ci/run`, which installs GNU time and the Python packages, checks 
 | folder | holds |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and modulator.sp, which only connects them |
-| bench/ | ngspice decks: the board model, one deck for each whole-loop figure, block benches |
-| tuprise/ | the measurement library: raw file reader, waveform figures, the benches' post steps |
+| bench/ | ngspice decks: the board model, one deck for each whole-loop figure, block benches, the model bench's decks |
+| model/ | the real-number switching model in SystemVerilog, its C++ harness and its typical parameters |
+| tuprise/ | the measurement library: raw file reader, waveform figures, the benches' post steps, the model bench, plots and the results table |
 | design/ | loop.py, the averaged loop model |
 | layout/ | the bang-bang block's layout script, its picture and the finger merge of its extraction |
 | signoff/ | the two sign-off configurations (whole modulator, drawn bang-bang block), the locked limits, the open items |
-| tests/ | pytest cases, their synthetic waveforms in tests/cases/, the planted faults in tests/faults/ |
-| doc/ | design review, design notes, the model's plots, the step and sine at tt and the layout picture |
+| tests/ | pytest cases, their inputs in tests/cases/, the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design notes and their plots |
