@@ -40,7 +40,8 @@ averaged-model:
 	$(PYTHON) design/loop.py
 
 plots:
-	$(PYTHON) design/loop.py --plots doc
+	mkdir -p build/plots
+	$(PYTHON) design/loop.py --plots build/plots
 
 # Datasheet plots of the step, the sine and the trip samples, from the last signoff run, which RUN names
 # (make figures RUN="sign-off run of 1234abc").

@@ -54,7 +54,8 @@ Cpad_bb_en bb_en vssa 1p
 * The output starts where the buck held it, and the envelope steps 2 ns later.
 .ic v(out)=0.6
 
-.tran 0.2n 300n
+* An array at half its current brings the output to its trip point only after about 420 ns.
+.tran 0.2n 600n
 .control
 run
 

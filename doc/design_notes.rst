@@ -202,8 +202,13 @@ Both configurations simulate the merged netlist, which make extraction writes be
 a field of hold capacitors 184 um wide, so a plate's VDDP bottom plate covered the Metal5 landing of the VBP spine
 2 um outside the array, and LVS found VBP's sixteen gates on VDDP. Fix: the script widens the column pitch until the
 field clears the spine and the BB tree's trunks clear the tap columns, and refuses a drawing where a plate still
-reaches the spine. The drawn unit's pitch is unchanged (same extraction), and the planted fault's copy now passes LVS
-and reads 47.8 to 51.7 mA of array current at the four corners (signoff run of signoff/bangbang.toml, faults only).
+reaches the spine. The drawn unit's pitch is unchanged (same extraction), and the planted fault's copy now passes LVS.
+
+**The half-width unit voided the bangbang bench instead of failing its row.** The bench ran 300 ns, and an array of
+about 50 mA into the 4.7 nF and 50 ohm brings the output to its trip point only after about 420 ns, so the measure of
+the array's turn-off found nothing and the sign-off run of f4cada9 caught the fault only by the void runs. Fix: the
+bench runs 600 ns. The fault then reads 47.8 to 51.7 mA of array current at the four corners, and the drawn block
+89.3 to 100.1 mA as before (signoff run of signoff/bangbang.toml).
 
 **Tap contacts too near the Activ edge.** DRC found the taps' last contacts enclosed by less Activ than the kit's
 Cnt.c rule asks, 0.07 um. Fix: contacts start 0.2 um in and the last one stays 0.07 um inside.

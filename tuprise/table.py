@@ -37,10 +37,11 @@ def limit(row):
         text = f"at least {row['min']}{unit}"
     else:
         text = f"at most {row['max']}{unit}"
-    if row.get("corners"):
+    every = sorted(row.get("corners", [])) == sorted(CORNERS)
+    if row.get("corners") and not every:
         text += ", " + " and ".join(row["corners"])
     if row.get("samples"):
-        text += f", {row['samples']} samples"
+        text += f", {row['samples']} samples" + (" a corner" if every else "")
     return text + (", stretch" if row.get("stretch") else "")
 
 
