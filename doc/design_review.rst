@@ -48,10 +48,11 @@ each with the bench and corner that made it. The sign-off run named here is the 
        (schematic, block decks while sizing, outside CI).
        The model's phase margin is in the result.
      - stability bench at the slow corners; model.
-     - Model phase margin 56.9 degrees at tt, 46.7 at slow_hot, 49.5 at slow_cold, 61.0 at fast_cold, below the 60
-       degrees asked except at fast_cold. The transistor step overshoots 1.9 to 2.2 % at tt and the slow corners
-       (extracted, sign-off run of 5222d93, bench stability), so the model's margin is pessimistic, which the model
-       bench will have to explain.
+     - Averaged model phase margin 56.9 degrees at tt, 46.7 at slow_hot, 49.5 at slow_cold, 61.0 at fast_cold. The
+       switching model, with each corner's delays from the block decks, gives 62.3, 59.3, 61.9 and 61.0 degrees at
+       8.6, 9.6, 9.3 and 7.5 MHz (`--loop` runs with the parameters of the sign-off run of f4cada9), and the
+       transistor step overshoots 1.6 to 1.9 % at tt and the slow corners and 7.3 % at fast_cold (extracted, same
+       run, bench stability). The averaged model's fixed bang-bang and comparator delays made its margin pessimistic.
    * - R5
      - Switching the array's gates pulls 4 to 12 pC through VBP and cuts the current for the whole step.
      - medium
@@ -343,3 +344,63 @@ sine, and it counts the array's turn-ons without the hold-off, which it leaves o
 The transistors settle two to four times slower than the model on the stability step at tt and the slow corners.
 Their averaged output creeps over the last millivolts with the slow pole near 300 ns that the model does not show
 (settling_fast, open).
+
+The switching model (model/modulator.sv, the model bench) against the transistors, from the sign-off run of f4cada9.
+Its parameters come from block decks at the same corner, and the transistor step beside it is the model bench's own
+0.6 us run of the assisted step (schematic with the bang-bang block extracted). The rise without the source is
+compared with the step deck's second step, which starts from the plateau after the fall rather than from a settled
+0.6 V, so it reads a little short at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt model
+     - tt extracted
+     - slow_hot model
+     - slow_hot extracted
+     - slow_cold model
+     - slow_cold extracted
+     - fast_cold model
+     - fast_cold extracted
+   * - rise with the source (ns)
+     - 34.0
+     - 33.5
+     - 37.4
+     - 36.9
+     - 37.9
+     - 37.2
+     - 32.0
+     - 31.2
+   * - rise error, model_agreement (%)
+     - 1.63
+     -
+     - 1.37
+     -
+     - 1.96
+     -
+     - 2.63
+     -
+   * - rise without the source (ns)
+     - 63.6
+     - 55.6
+     - 99.2
+     - 98.1
+     - 94.4
+     - 94.7
+     - 49.9
+     - 49.7
+   * - two-tone RMS error (mV)
+     - 54.5
+     -
+     - 61.7
+     -
+     - 60.9
+     -
+     - 64.6
+     -
+
+At tt the model's loop gain at 1.65 V crosses 0 dB near 8.5 MHz with about 62 degrees of phase margin (`--loop`
+runs of the harness with the run's tt parameters), close to the averaged model's 9.35 MHz and 57 degrees. The
+switching model settles the 1.4 to 1.9 V step in 333 ns at tt where the transistors take 673 ns, so the tail behind
+settling_fast is something neither model holds (design notes, Loop over its range).

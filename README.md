@@ -24,8 +24,8 @@ Supply Modulator for Linear Wideband RF Power Amplifiers, R. Turkson, Texas A&M 
 The loop has three paths into the PWM comparator. A balanced type-III network around a two-stage OTA integrates ENV
 less the output, a second input pair of the comparator adds 0.40 ENV (with a 75 ns lead for the output filter's
 lag) so that the duty cycle follows the envelope at once, and the same pair subtracts a high-pass copy of the
-output, which damps the LC resonance. After each turn-off the bang-bang comparator holds its trip point about 160 mV
-higher for 300 ns, so that the buck takes the load over before the array may fire again. The ramp's amplitude is held to a fixed fraction of VDDA, so the PWM gain
+output, which damps the LC resonance. After each turn-off the bang-bang comparator holds its trip point 180 to 206 mV
+higher for 299 to 328 ns (model bench, four corners), so that the buck takes the load over before the array may fire again. The ramp's amplitude is held to a fixed fraction of VDDA, so the PWM gain
 stays near 4.6 at every corner. The plan, its review and the averaged model are in doc/design_review.rst and design/loop.py.
 
 ## Ports
@@ -44,66 +44,71 @@ stays near 4.6 at every corner. The plan, its review and the averaged model are 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 5222d93, the last to change a circuit;
-a later run of commit 64b89fc, which moved the ramp's settled start into an include that two decks share, gave the
-same figures. The runs are `signoff run signoff/tuprise.toml` at the four locked corners (tt 3.3 V 27 C, slow_hot 3.0 V 85 C, slow_cold 3.0 V -20 C,
-fast_cold 3.6 V -20 C), which ended SIGNOFF OPEN, and `signoff run signoff/bangbang.toml`, which ended SIGNOFF PASS.
-Every whole-loop and trip figure simulates the bang-bang block's merged extraction with the schematics of the other
-blocks (extracted, in the table); the driver, OTA, ramp and mismatch benches simulate schematics alone. Rows stated
-at one corner are judged there only. Where a row has samples, the cell gives the range of all 30 samples, or of all
-90 readings for the trip's three levels. The two range rows give the 0.6 V end and then the 2.2 V end. signoff/pending
-lists what is open, with its reason.
+The datasheet, doc/datasheet.rst, gives the operating conditions, the changes from the earlier design, the curves
+and the same table. Every figure below comes from one run of `.ci/run` on a clean clone of commit f4cada9. Later
+commits change documents, the pending list, plots and the bangbang bench's length, which leaves its figures as they were: `signoff run signoff/tuprise.toml` at the four locked corners (tt
+3.3 V 27 C, slow_hot 3.0 V 85 C, slow_cold 3.0 V -20 C, fast_cold 3.6 V -20 C), which ended SIGNOFF OPEN, and
+`signoff run signoff/bangbang.toml`, which ended SIGNOFF PASS. The table was printed by `python3 -m tuprise.table
+signoff/tuprise.toml build/signoff/tuprise --markdown` from that run. Every whole-loop deck, the trip deck and the
+bangbang bench simulate the bang-bang block's merged extraction with the schematics of the other blocks; the driver,
+OTA, ramp and mismatch benches simulate schematics alone; model_agreement and two_tone come from the switching model,
+whose parameters the model bench takes from block decks at the same corner. Rows stated at one corner are judged
+there only. Where a row has samples, the cell gives the range of all its readings. The two range rows give the 0.6 V
+end and then the 2.2 V end. signoff/pending lists what is open, with its reason.
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | netlist, status |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | netlist, verdict |
 |---|---|---|---|---|---|---|
-| regulation_typical | ≤ 25 mV, tt | 2.81 |  |  |  | extracted, met |
-| regulation | ≤ 25 mV | 2.81 | 10.5 | 11.2 | 0.126 | extracted, met |
-| efficiency | ≥ 65 % | 77.8 | 77.8 | 80.0 | 76.6 | extracted, met |
-| ripple | ≤ 40 mV | 25.2 | 27.5 | 29.8 | 26.1 | extracted, met |
-| rise | ≤ 150 ns | 34.0 | 36.6 | 37.1 | 31.2 | extracted, met |
-| overshoot | ≤ 15 % | 2.16 | 1.91 | 2.09 | 9.05 | extracted, met |
-| settling | ≤ 1000 ns | 673.0 | 785.0 | 765.5 | 149.7 | extracted, met |
-| tracking | ≤ 100 mV | 71.0 | 85.8 | 79.8 | 62.6 | extracted, met (BB_EN high) |
-| trip | 40 to 120 mV, 30 samples | 75.2 to 95.1 | 83.5 to 103.4 | 82.2 to 101.0 | 67.1 to 87.4 | extracted, met, 120 samples |
-| quiescent | ≤ 1500 uA, tt | 1094 |  |  |  | extracted, met |
-| startup | ≤ 2000 ns | 1171 | 1545 | 1515 | 850.7 | extracted, met |
-| model_agreement | ≤ 15 % |  |  |  |  | not measured, open: no model yet |
-| two_tone | ≤ 50 mV (stretch) |  |  |  |  | not measured: no model yet |
-| efficiency_typical | ≥ 80 %, tt (stretch) | 77.8 |  |  |  | extracted, missed (stretch, gates nothing) |
-| array_current | ≥ 80 mA | 95.9 | 89.3 | 90.0 | 100.1 | extracted, met |
-| array_droop | ≤ 10 % | 1.81 | 6.43 | 3.63 | 1.03 | extracted, met |
-| bang_bang_assist | ≥ 1.3 | 1.62 | 2.6 | 2.5 | 1.55 | extracted, met |
-| hand_over | ≤ 1 | 0 | 2 | 0 | 0 | extracted, missed at slow_hot, open |
-| regulation_range | ≤ 25 mV | 27.5, 55.5 | 33.3, 69.5 | 16.8, 43.5 | 20.6, 40.9 | extracted, missed, open |
-| ripple_range | ≤ 40 mV | 269.3, 33.5 | 30.3, 29.8 | 22.2, 18.3 | 296.4, 37.7 | extracted, missed at tt and fast_cold, open |
-| settling_fast | ≤ 600 ns | 673.0 | 785.0 | 765.5 | 149.7 | extracted, missed at three corners, open |
-| ota_phase_margin | ≥ 60 degrees | 72.2 | 73.0 | 79.9 | 70.2 | schematic, met |
-| dead_time_rising | 0.3 to 1.0 ns | 0.507 | 0.709 | 0.605 | 0.379 | schematic, met |
-| dead_time_falling | 0.3 to 1.0 ns | 0.525 | 0.728 | 0.621 | 0.4 | schematic, met |
-| switch_stress_pmos | ≤ 4.0 V, fast_cold |  |  |  | 4.17 | extracted, missed, open |
-| switch_stress_nmos | ≤ 4.0 V, fast_cold |  |  |  | 4.2 | extracted, missed, open |
-| regulation_mismatch | ≤ 15 mV, 30 samples | 0.0781 to 10.9 | 0.0303 to 11.2 | 0.0876 to 10.4 | 0.0591 to 10.7 | schematic, met, 120 samples |
-| ramp_amplitude | 0.20 to 0.25, 30 samples | 0.2176 to 0.2287 | 0.2178 to 0.2299 | 0.2183 to 0.2304 | 0.2168 to 0.2284 | schematic, met, 120 samples |
+| regulation_typical | at most 25 mV, tt | 0.507 |  |  |  | schematic, bang-bang block extracted, met |
+| regulation | at most 25 mV | 0.507 | 6.07 | 7.21 | 1.6 | schematic, bang-bang block extracted, met |
+| efficiency | at least 65 % | 78.8 | 78.2 | 80.4 | 78.1 | schematic, bang-bang block extracted, met |
+| ripple | at most 40 mV | 23.5 | 22.9 | 25.4 | 25.1 | schematic, bang-bang block extracted, met |
+| rise | at most 150 ns | 33.5 | 36.9 | 37.2 | 31.2 | schematic, bang-bang block extracted, met |
+| overshoot | at most 15 % | 1.93 | 1.6 | 1.78 | 7.27 | schematic, bang-bang block extracted, met |
+| settling | at most 1000 ns | 673.0 | 767.8 | 847.9 | 142.4 | schematic, bang-bang block extracted, met |
+| tracking | at most 100 mV | 74.6 | 90.2 | 82.7 | 66.6 | schematic, bang-bang block extracted, met |
+| trip | 40 to 120 mV, 30 samples a corner | 75.0 to 95.1 | 83.5 to 103.4 | 82.1 to 100.9 | 67.1 to 87.4 | schematic, bang-bang block extracted, met |
+| quiescent | at most 1500 uA, tt | 1094 |  |  |  | schematic, bang-bang block extracted, met |
+| startup | at most 2000 ns | 1187 | 1566 | 1539 | 865.5 | schematic, bang-bang block extracted, met |
+| model_agreement | at most 15 % | 1.63 | 1.37 | 1.96 | 2.63 | model, and schematic with the bang-bang block extracted, met |
+| two_tone | at most 50 mV, stretch | 54.5 | 61.7 | 60.9 | 64.6 | model, and schematic with the bang-bang block extracted, stretch, missed |
+| efficiency_typical | at least 80 %, tt, stretch | 78.8 |  |  |  | schematic, bang-bang block extracted, stretch, missed |
+| array_current | at least 80 mA | 95.9 | 89.3 | 90.0 | 100.1 | schematic, bang-bang block extracted, met |
+| array_droop | at most 10 % | 1.81 | 6.43 | 3.63 | 1.03 | schematic, bang-bang block extracted, met |
+| bang_bang_assist | at least 1.3 | 1.66 | 2.66 | 2.55 | 1.59 | schematic, bang-bang block extracted, met |
+| hand_over | at most 1 | 0 | 2 | 0 | 0 | schematic, bang-bang block extracted, missed, open |
+| regulation_range | at most 25 mV | 49.9, 45.6 | 29.7, 60.9 | 14.5, 35.7 | 20.6, 38.4 | schematic, bang-bang block extracted, missed, open |
+| ripple_range | at most 40 mV | 103.0, 27.1 | 29.5, 30.2 | 22.8, 15.3 | 88.2, 34.0 | schematic, bang-bang block extracted, missed, open |
+| settling_fast | at most 600 ns | 673.0 | 767.8 | 847.9 | 142.4 | schematic, bang-bang block extracted, missed, open |
+| ota_phase_margin | at least 60 degrees | 72.2 | 73.0 | 79.9 | 70.2 | schematic, met |
+| dead_time_rising | 0.3 to 1.0 ns | 0.534 | 0.769 | 0.66 | 0.386 | schematic, met |
+| dead_time_falling | 0.3 to 1.0 ns | 0.513 | 0.734 | 0.634 | 0.376 | schematic, met |
+| switch_stress_pmos | at most 4.0 V, fast_cold |  |  |  | 4.17 | schematic, bang-bang block extracted, missed, open |
+| switch_stress_nmos | at most 4.0 V, fast_cold |  |  |  | 4.21 | schematic, bang-bang block extracted, missed, open |
+| regulation_mismatch | at most 15 mV, 30 samples a corner | 0.0781 to 10.9 | 0.0303 to 11.2 | 0.0876 to 10.4 | 0.0591 to 10.7 | schematic, met |
+| ramp_amplitude | 0.2 to 0.25, 30 samples a corner | 0.217 to 0.229 | 0.218 to 0.23 | 0.218 to 0.23 | 0.216 to 0.229 | schematic, met |
 
 The bang-bang block alone (signoff/bangbang.toml, same run) has no DRC error, matches in LVS (128 devices and 11
 ports), carries 4911 fF of extracted wiring and gives an array current of 89.3 to 100.1 mA over the four corners,
-against 80 mA. The planted faults are caught. With the OTA's Miller zero resistor shorted, ota_phase_margin reads
-33.7 to 38.0 degrees. With a dead-time NOR input tied, dead_time_rising reads 0.012 to 0.055 ns. A broken
-common-centroid connection fails LVS.
+against 80 mA. The four planted faults are caught. With the OTA's Miller zero resistor shorted, ota_phase_margin reads
+33.7 to 38.0 degrees. With a dead-time NOR input tied, dead_time_rising reads -0.038 to 0.057 ns. A broken
+common-centroid connection fails LVS. The array unit's current source at half width fails array_current; in that run
+the bangbang bench's 300 ns ended before the weak array reached its trip point, and with the bench at 600 ns (commit
+after f4cada9, `signoff run signoff/bangbang.toml`) the fault reads 47.8 to 51.7 mA. `make half-unit-model` gives
+its step rise at tt as 42.1 ns on transistors and 42.0 ns in the model, against 34.0 and 34.0 ns without it.
 
-The sign-off runs of the same decks took 197.9, 180.1 and 142.5 CPU-minutes in three runs on the same 8-core machine
-(commits 5222d93, 2983746 and 64b89fc, both configurations, children included, by GNU time), of which the
-whole-loop decks took 152, 137 and 101. The plan asks for at most 180 (aim 150). Since the machine's speed moves the
-total by a third, the budget stays open in signoff/pending as cpu_budget.
+The sign-off run took 160.0 CPU-minutes by GNU time (both configurations, children included, faults and the model
+bench too), against the plan's 180 (aim 150). Its whole-loop decks ran at 198 to 279 CPU seconds a simulated
+microsecond, against 143 to 216 in the run of 64b89fc, which took 142.5 in all. The trip deck now steps at up to 2 ns
+(see the design notes).
 
-Open, and listed in signoff/pending with their best figures and attempts: regulation and ripple at the ends of the
-range after large steps (the integrator's wind-up, and pulse skipping at 0.6 V after a fall at tt and fast_cold),
-hand-over at slow_hot, settling_fast, the switch stress at fast_cold and the CPU budget. The real-number model, with
-model_agreement, the two-tone stretch row and the fourth planted fault, is not built yet. Crossed corners, run once
-outside CI, are in doc/design_notes.rst.
+Open, and listed in signoff/pending with their best figures and three recorded attempts each: regulation and ripple
+at the ends of the range after large steps, hand-over at slow_hot, settling_fast, and the switch stress at fast_cold.
+The two stretch rows are missed (efficiency 78.8 % at tt, two-tone 54.5 to 64.6 mV RMS in the model). Crossed
+corners, run once outside CI, are in doc/design_notes.rst.
 
-The 0.6 to 2.2 V step at tt, with the bang-bang source and then without it, and the 1 MHz sine at tt (extracted,
-same run, drawn by `make figures`), and the bang-bang block's layout (drawn by `make picture`):
+The 0.6 to 2.2 V step at tt, with the bang-bang source and then without it, and the 1 MHz sine at tt (schematic with
+the bang-bang block extracted, same run, drawn by `make figures`), and the bang-bang block's layout (drawn by `make
+picture`):
 
 ![step](doc/step_tt.png)
 ![sine](doc/sine_tt.png)
