@@ -52,7 +52,7 @@ each with the bench and corner that made it. The sign-off run named here is the 
        switching model, with each corner's delays from the block decks, gives 62.3, 59.3, 61.9 and 61.0 degrees at
        8.6, 9.6, 9.3 and 7.5 MHz (`--loop` runs with the parameters of the sign-off run of f4cada9), and the
        transistor step overshoots 1.6 to 1.9 % at tt and the slow corners and 7.3 % at fast_cold (extracted, same
-       run, bench stability). The averaged model's fixed bang-bang and comparator delays made its margin pessimistic.
+       run, bench stability). The averaged model's margin reads low at the slow corners, and we have not traced why.
    * - R5
      - Switching the array's gates pulls 4 to 12 pC through VBP and cuts the current for the whole step.
      - medium
