@@ -146,7 +146,12 @@ shared tolerance and 1.75 us and the start-up deck at 1.8 us, the next took 187.
 With the trip deck at 1 ns steps, the ramp deck at 223 ns and the sine deck at 2.0 us, the last took 197.9, because
 the same decks ran a fifth slower per simulated microsecond on that day (steady 313 against 188 CPU seconds a
 microsecond). Runs of the same decks later that day took 180.1 and 142.5. The whole-loop decks, 8.45 us a corner, take about three quarters. Shorter plateaus or a shorter
-stability deck would move the open range and settling rows, so we left them. Open as cpu_budget.
+stability deck would move the open range and settling rows, so we left them. The trip deck took 24 of the 142.5
+CPU-minutes at steps of up to 1 ns, where 3565 of its 3652 time points sat at the cap. At 2 ns it takes 58 % of the
+time, and its 360 readings agree with the 1 ns run's within 0.19 mV. A stability step at 0.3 us in place of 0.6 us
+moved the settling at slow_hot from 785 to 885 ns, so the deck keeps its start. With the model bench's 2.6
+CPU-minutes a corner added, the sign-off run of f4cada9 took 160.0, with its whole-loop decks at 198 to 279 CPU seconds
+a simulated microsecond against 143 to 216 in the run of 142.5. Open as cpu_budget.
 
 **Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter
 mismatch, since the kit's devices inside are subcircuits themselves. Fix: the unit takes a units parameter that
