@@ -49,14 +49,19 @@ figures:
 	test -n "$(RUN)"
 	$(PYTHON) -m tuprise.figures --folder build/signoff/tuprise/spec --corner tt --out doc --run "$(RUN)"
 
-# Efficiency against the output voltage at tt and fast_cold, ten steady runs of about 3 CPU-minutes each.
+# Efficiency against the output voltage at tt and fast_cold, ten steady runs of about 4 CPU-minutes each. signoff
+# sim exits 1 where a point misses a row (0.6 V misses regulation and ripple), so the plot checks that every point
+# gave its efficiency.
 SWEEP = 0.6,1.0,1.4,1.8,2.2
+comma := ,
 efficiency-sweep:
 	test -n "$(RUN)"
 	for corner in tt fast_cold; do \
-	    $(SIGNOFF) sim $(CONFIG) steady --corner $$corner --at envelope=$(SWEEP) --out build/sweep_$$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) steady --corner $$corner --at envelope=$(SWEEP) --out build/sweep_$$corner \
+	        || echo "efficiency-sweep: a row missed or a run failed at $$corner"; \
 	done
-	$(PYTHON) -m tuprise.figures --out doc --run "$(RUN)" --sweep tt build/sweep_tt/spec --sweep fast_cold build/sweep_fast_cold/spec
+	$(PYTHON) -m tuprise.figures --out doc --run "$(RUN)" --points $(words $(subst $(comma), ,$(SWEEP))) \
+	    --sweep tt build/sweep_tt/spec --sweep fast_cold build/sweep_fast_cold/spec
 
 # The bang-bang block's GDS, from circuit/bangbang.sp. The old GDS goes first, so that a failed
 # script cannot leave a stale one behind.

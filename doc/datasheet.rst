@@ -114,8 +114,9 @@ Tuprise carries the bang-bang assisted buck of An Efficient Supply Modulator for
    * - switching frequency
      - 80 MHz (4.4)
      - 50 MHz
-     - An sg13_hv switch has far more gate charge for its on-resistance than a 0.18 um core device. The drivers take
-       about 4.1 mW at 50 MHz, which would scale to about 6.6 mW at 80 MHz, and the ripple still meets 40 mV.
+     - An sg13_hv switch has far more gate charge for its on-resistance than a 0.18 um core device. The drivers and the
+       switch gates take about 3.1 mW at 50 MHz (driver bench, tt), which would scale to about 5 mW at 80 MHz, and
+       the ripple still meets 40 mV.
    * - devices and supply
      - 0.18 um core devices, 2 V, envelope 0.35 to 1.6 V (4.3)
      - sg13_hv devices, 3.0 to 3.6 V, envelope 0.6 to 2.2 V
@@ -377,13 +378,16 @@ resistors of extracted wiring, covers 295.2 by 427.0 um (0.126 mm2) and gives 89
 the four corners. Each of the four planted faults is caught. With the OTA's Miller zero resistor shorted,
 ota_phase_margin reads 33.7 to 38.0 degrees. With a dead-time NOR input tied, dead_time_rising reads -0.038 to 0.057
 ns. A broken common-centroid connection fails LVS. The array unit's current source at half width fails
-array_current.
+array_current. In that run the bangbang bench ended before the weak array reached its trip point, and with the bench
+at 600 ns (`signoff run signoff/bangbang.toml` after f4cada9) the fault reads 47.8 to 51.7 mA. At tt it lengthens
+the step's rise from 34.0 to 42.1 ns on transistors and from 34.0 to 42.0 ns in the model (`make half-unit-model`).
 
 Open rows
 ---------
 
-Six binding rows of the design review's own are missed and stay open in signoff/pending, each with three recorded
-attempts in the design notes. They are the settled error and ripple at the ends of the range after large steps
+Every binding row of the specification is met at every corner. Six of the project's own rows, which the design
+review added, are missed and stay open in signoff/pending, each with three recorded attempts in the design notes.
+They are the settled error and ripple at the ends of the range after large steps
 (the integrator's wind-up, and skipped pulses at 0.6 V after the fall at tt and fast_cold), a second and third
 turn-on of the array after the step at slow_hot, settling of the stability step within 600 ns at tt and the slow
 corners, and the switch stress at fast_cold (4.17 and 4.21 V against 4.0 V, set by the Schottky clamps' drop at
@@ -427,8 +431,7 @@ The two-tone envelope in the model at tt, 54.5 mV RMS after the first microsecon
 
 The loop gain of the model at 1.65 V and tt, injected between the output and FB. It crosses 0 dB near 8.5 MHz with
 about 62 degrees of phase margin. Below 1 MHz it stays near 3 dB, because the feedforward pair carries the envelope
-and the integrator only trims the error, which is why the loop's slow tail after a large step (settling_fast,
-regulation_range) is slow to die away.
+and the integrator only trims what is left.
 
 .. image:: loop_gain_tt.png
 

@@ -25,22 +25,22 @@ each with the bench and corner that made it. The sign-off run named here is the 
      - Envelope feedforward into the PWM comparator. The divider of 0.416 sets the fraction near 1.04 at tt (model), 4 %
        over the PWM gain for the switches' IR drop, and a 75 ns lead across it answers the output filter's lag.
      - sine bench, every corner; model first.
-     - Sine error 71.0 mV at tt, 85.8 slow_hot, 79.8 slow_cold, 62.6 fast_cold with BB_EN high (extracted, sign-off
-       run of 5222d93, bench sine); model 48.7, 59.9, 49.1, 49.2.
+     - Sine error 74.6 mV at tt, 90.2 slow_hot, 82.7 slow_cold, 66.6 fast_cold with BB_EN high (extracted, sign-off
+       run of f4cada9, bench sine); averaged model 48.7, 59.9, 49.1, 49.2.
    * - R2
      - Feedforward through the OTA makes the OTA work at a noise gain of 10 to 45 and loses the type-III lead.
      - high
      - Balanced type-III network, feedforward in a second comparator pair, OTA of about 180 MHz with a lead zero.
      - ota bench (OTA loop gain through the real networks), every corner.
      - OTA loop through the networks: 70.2 to 79.9 degrees, crossover 30.6 to 45.8 MHz, DC gain 75.4 to 80.2 dB,
-       slew 268 to 441 V/us (schematic, sign-off run of 5222d93, bench ota, all four corners).
+       slew 268 to 441 V/us (schematic, sign-off run of f4cada9, bench ota, all four corners).
    * - R3
      - With feedforward the step rings the LC, and no network held the 1.4 to 1.9 V step under 17 % overshoot.
      - high
      - Output derivative path, a cmim and rppd high-pass of 3.1 ns into the feedforward pair.
      - stability bench, every corner.
-     - Overshoot 2.2 % at tt, 1.9 slow_hot, 2.1 slow_cold, 9.1 fast_cold; settling 673, 785, 766 and 150 ns
-       (extracted, sign-off run of 5222d93, bench stability).
+     - Overshoot 1.9 % at tt, 1.6 slow_hot, 1.8 slow_cold, 7.3 fast_cold; settling 673, 768, 848 and 142 ns
+       (extracted, sign-off run of f4cada9, bench stability).
    * - R4
      - A 6 ns slow-corner loop delay with 45 degrees of margin overshoots 15 to 21 %.
      - high
@@ -59,30 +59,31 @@ each with the bench and corner that made it. The sign-off run named here is the 
      - Gates held at VBP, a PMOS switch in each unit's drain, replica bias with a 49 pF cmim and charge cancelling.
      - bangbang bench (current at 5, 50 and 150 ns, droop), every corner.
      - Array current 95.9, 89.3, 90.0 and 100.1 mA at 150 ns at tt, slow_hot, slow_cold and fast_cold, droop 1.0 to
-       6.4 % (extracted, sign-off run of 5222d93, bench bangbang).
+       6.4 % (extracted, sign-off run of f4cada9, bench bangbang).
    * - R6
      - The rppd corner moves the designed offset by 10 %, which leaves no room in the 40 to 120 mV window.
      - medium
      - Offset of 40 mV at the comparator behind dividers of 0.5, mismatch budget of 8 mV three-sigma.
      - trip bench, 30 samples at every corner.
      - Trip 67.1 to 103.4 mV over the 360 readings of 30 samples at each corner and three levels, none stopped
-       (extracted, sign-off run of 5222d93, bench trip). Without mismatch at four crossed corners 71.6 to 105.2 mV
+       (extracted, sign-off run of f4cada9, bench trip). Without mismatch at four crossed corners 71.6 to 105.2 mV
        (design notes, Crossed corners).
    * - R7
      - No loss budget; switches sized for least resistance cost 7.4 mW of gate power.
      - medium
      - Switches sized for least total loss, 3.2 and 2.2 ohm at tt. VDDA and VDDP power printed apart.
      - steady bench, every corner; driver bench.
-     - Efficiency 77.8 % at tt, 76.6 at fast_cold, with VDDA 3.61 and 4.03 mW and VDDP 66.6 and 67.1 mW (extracted,
-       sign-off run of 5222d93, bench steady). Driver power 4.1 mW at tt, 5.4 at fast_cold, switches 3.23 and 2.14 ohm
-       at tt (schematic, same run, bench driver).
+     - Efficiency 78.8 % at tt, 78.1 at fast_cold, with VDDA 3.61 and 4.03 mW and VDDP 65.5 and 65.5 mW (extracted,
+       sign-off run of f4cada9, bench steady), after the drivers went to 0.4 times their width (design notes,
+       Efficiency). Driver power 3.1 mW at tt, 3.9 at fast_cold, switches 3.22 and 2.14 ohm at tt (schematic, same
+       run, bench driver).
    * - R8
      - The CPU budget contradicts a 30 minute CI.
      - low
      - CPU seconds for each simulated microsecond printed by every whole-loop run and logged by CI.
      - every whole-loop bench.
-     - 224 to 328 CPU seconds a simulated microsecond over the whole-loop runs, 197.9 CPU-minutes for the whole
-       (sign-off run of 5222d93, CPU log; R20, R22).
+     - 198 to 279 CPU seconds a simulated microsecond over the whole-loop runs, 160.0 CPU-minutes for the whole
+       (sign-off run of f4cada9, CPU log; R20, R22).
    * - R9
      - A ramp charged from IREF puts the highest PWM gain at the slow corners, hidden by the supply.
      - medium
@@ -97,15 +98,15 @@ each with the bench and corner that made it. The sign-off run named here is the 
      - 220 pF of hv MOS decoupling with 10 um fingers, two bond wires on each power pin, Schottky clamps across both
        switches. Every whole-loop bench prints the peak drain-source and gate-source voltage of both switches.
      - every whole-loop bench, fast_cold.
-     - Peak PMOS source-drain voltage 4.17 V and NMOS drain-source 4.20 V at fast_cold in the step deck, over the 4.0
-       V asked (extracted, sign-off run of 5222d93, bench step). Open after three attempts (R21, R26).
+     - Peak PMOS source-drain voltage 4.17 V and NMOS drain-source 4.21 V at fast_cold in the step deck, over the 4.0
+       V asked (extracted, sign-off run of f4cada9, bench step). Open after three attempts (R21, R26).
    * - R11
      - Wind-up at EN and at the hand-over from the bang-bang source.
      - medium
      - VC clamped at about 1 V, integrators emptied while EN is low, comparator hysteresis of about 20 mV.
      - startup bench (peak inductor current and output), step bench (bang-bang turn-ons).
-     - Start-up peak inductor current 80.9 to 105.4 mA and peak output 1.636 to 1.655 V (extracted, sign-off run of
-       5222d93, bench startup). Turn-ons after the assisting one 0 at tt, slow_cold and fast_cold and 2 at slow_hot
+     - Start-up peak inductor current 80.4 to 104.8 mA and peak output 1.635 to 1.655 V (extracted, sign-off run of
+       f4cada9, bench startup). Turn-ons after the assisting one 0 at tt, slow_cold and fast_cold and 2 at slow_hot
        (R15).
    * - R12
      - The rise row passes with the bang-bang source dead: feedforward alone moves the output 0.6 to 2.2 V in about
@@ -115,8 +116,8 @@ each with the bench and corner that made it. The sign-off run named here is the 
        asks the bang-bang source to shorten the rise by 1.3 times at every corner. A second project row asks the
        array for at least 80 mA.
      - step bench, every corner; bangbang bench, every corner.
-     - Rise 34.0 ns at tt with the source and 55.0 ns without, a ratio of 1.62; 2.60, 2.50 and 1.55 at slow_hot,
-       slow_cold and fast_cold. Array current 89.3 mA or more (extracted, sign-off run of 5222d93, benches step and
+     - Rise 33.5 ns at tt with the source and 55.6 ns without, a ratio of 1.66; 2.66, 2.55 and 1.59 at slow_hot,
+       slow_cold and fast_cold. Array current 89.3 mA or more (extracted, sign-off run of f4cada9, benches step and
        bangbang).
    * - R13
      - Locked corners pair 3.0 V with wcs and 3.6 V with bcs, which hides a PWM gain spread of 3.6 to 5.3.
@@ -135,7 +136,7 @@ Review of the first landing and of the plan for corners, layout and model
 
 R14 to R21 came from a reading of the first whole loop's netlists and waveforms, R22 to R26 from a reading of the
 plan for the corners, the layout and the model. Figures named "extracted" come from runs that simulate the drawn
-bang-bang block's merged extraction with every other block's schematic. Unless a row says otherwise, the figures come from the sign-off run of 5222d93.
+bang-bang block's merged extraction with every other block's schematic. Unless a row says otherwise, the figures come from the sign-off run of f4cada9.
 
 .. list-table::
    :header-rows: 1
@@ -155,14 +156,16 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
        six times C2 and a low-pass on VC stopped the skipping but overshot the stability step 26 to 37 % at
        fast_cold, so they were not kept (design notes, Loop over its range).
      - step deck's plateaus, every corner: rows regulation_range and ripple_range.
-     - Ripple at the 0.6 V end 269 mV at tt and 296 mV at fast_cold after the fall, where the loop still skips
-       pulses (alternation 0.26 and 0.22); 30 and 22 mV at slow_hot and slow_cold, and 18 to 38 mV at the 2.2 V end
-       at every corner (extracted, bench step). Averaged error 16.8 to 69.5 mV at the ends. Both rows open.
+     - Ripple at the 0.6 V end 103 mV at tt and 88 mV at fast_cold after the fall, where the loop still skips
+       pulses (alternation 0.30 and 0.09); 30 and 23 mV at slow_hot and slow_cold, and 15 to 34 mV at the 2.2 V end
+       at every corner (extracted, bench step). Averaged error 14.5 to 60.9 mV at the ends. Both rows open. The
+       smaller drivers took the 0.6 V end's ripple from 269 and 296 mV (sign-off run of 5222d93) to these.
    * - R15
      - After the 0.6 to 2.2 V step the array turned on six more times at tt and carried 30 of the 44 mA load.
      - high
      - A hold-off in the bang-bang comparator: each turn-off charges a 0.22 pF timer that runs down over about
-       300 ns, and until then 4 uA more in the offset resistors lift the trip point by about 160 mV.
+       300 ns, and until then 4 uA more in the offset resistors lift the trip point by about 160 mV (180 to 206 mV with the comparator's lag,
+       model bench).
      - step deck, every corner: row hand_over.
      - Turn-ons after the assisting one 0 at tt, slow_cold and fast_cold, 2 at slow_hot (extracted, bench step).
        Open at slow_hot. Gating the timer from the NAND (R17) also stopped a half-made decision from charging it.
@@ -173,24 +176,24 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
      - The derivative path's reference, which the output step kicked by 150 mV, became 5 kohm and 6 pF below a
        13 kohm high-pass resistor. Whole-loop decks start from the integrators' settled charge (bench/settled.sp).
      - stability deck, every corner: row settling_fast; steady deck.
-     - Settling 673, 785, 766 and 150 ns at tt, slow_hot, slow_cold and fast_cold against 600 ns (extracted, bench
-       stability); open. Steady error 2.8, 10.5, 11.2 and 0.13 mV (bench steady).
+     - Settling 673, 768, 848 and 142 ns at tt, slow_hot, slow_cold and fast_cold against 600 ns (extracted, bench
+       stability); open. Steady error 0.51, 6.07, 7.21 and 1.60 mV (bench steady).
    * - R17
      - The trip row ran at tt alone, and two of its 30 samples stopped in ngspice.
      - medium
      - The lock runs 30 samples at each corner. A plain inverter replaces the Schmitt trigger after the comparator's
-       third stage, the hold-off timer takes its gates from the NAND, and the deck caps its steps at 1 ns and holds the
+       third stage, the hold-off timer takes its gates from the NAND, and the deck caps its steps at 2 ns and holds the
        array off while it reads the trip.
      - trip deck, 120 runs.
      - All 120 samples give three readings, 67.1 to 103.4 mV; the sink's drain stays at 0.20 V or more at the 0.6 V
-       trip (extracted, bench trip). The readings at 1 ns and 0.7 ns steps agree within 0.1 mV (signoff sim outside
-       CI).
+       trip (extracted, bench trip). The readings at 1 ns and 0.7 ns steps agree within 0.1 mV, and at 2 ns and 1 ns
+       within 0.19 mV (signoff sim outside CI).
    * - R18
      - The sine deck ran with BB_EN low, which is not the product's normal mode.
      - medium
      - The sine deck runs with BB_EN high.
      - sine deck, every corner.
-     - Sine error 71.0, 85.8, 79.8 and 62.6 mV at tt, slow_hot, slow_cold and fast_cold with BB_EN high
+     - Sine error 74.6, 90.2, 82.7 and 66.6 mV at tt, slow_hot, slow_cold and fast_cold with BB_EN high
        (extracted, bench sine).
    * - R19
      - Regulation used 18.6 of 25 mV at slow_cold before mismatch, and the OTA's offset appears doubled at the
@@ -200,22 +203,22 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
        most 15 mV, which with the loop's own 10 mV keeps 25 mV).
      - ota_offset bench, 30 samples at every corner.
      - Output error 0.03 to 11.2 mV over the 120 samples, against 15 mV (schematic, bench ota_offset). Added to the
-       steady deck's error at the same corner, the worst is 21.7 mV at slow_hot, inside 25 mV.
+       steady deck's error at the same corner, the worst is 17.6 mV at slow_cold, inside 25 mV.
    * - R20
      - The sign-off run took about 160 CPU-minutes before the trip samples, the model bench and the faults.
      - medium
      - Settled starts, shorter windows, and the step deck at the shared truncation tolerance; CI prints the total.
      - CI's CPU log.
-     - 197.9 CPU-minutes (195.3 for the modulator, 2.7 for the bang-bang block), over 180; the same decks took 180.1
-       and 142.5 in later runs on the same machine (2983746 and 64b89fc), so the machine moves the total by about a
-       third. Open as cpu_budget.
+     - 160.0 CPU-minutes (156.1 for the modulator with the model bench, 4.0 for the bang-bang block), within 180
+       but over the aim of 150. The older decks took 197.9, 180.1 and 142.5 in three runs on the same machine
+       (5222d93, 2983746 and 64b89fc), so the machine moves the total by about a third. Open as cpu_budget.
    * - R21
      - The switches saw 4.35 and 4.30 V at fast_cold during the large steps.
      - medium
      - Attempt two kept: four bond pads on VDDP and on VSSP and 880 pF of decoupling. Attempts one and three, with
        three times the clamps, are in the design notes, Switch stress.
      - step deck, fast_cold.
-     - 4.17 and 4.20 V at fast_cold (extracted, bench step), best of three attempts 4.09 and 4.05 V with three
+     - 4.17 and 4.21 V at fast_cold (extracted, bench step), best of three attempts 4.09 and 4.05 V with three
        times the clamps, not kept for 3.7 points of efficiency. Open.
    * - R22
      - The decks' floors and 120 trip samples cannot fit 150 CPU-minutes.
@@ -224,8 +227,8 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
        read on the step deck's plateaus, and the OTA's mismatch bench is an operating point.
      - CI's CPU log.
      - Whole-loop decks of 0.9, 2.0, 1.75, 2.0 and 1.8 us (steady, stability, step, sine, startup), 8.45 us a
-       corner, took 152 of the 197.9 CPU-minutes; the 120 trip samples at 1 ns steps about 25 (signoff sim outside
-       CI). Open as cpu_budget.
+       corner, took 131 of the 160.0 CPU-minutes. The 120 trip samples took about 24 at 1 ns steps and take about 14
+       at 2 ns (single samples timed outside CI). Open as cpu_budget.
    * - R23
      - The CPU log read only the whole-loop runs.
      - medium
@@ -246,23 +249,27 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
    * - R25
      - A half-width unit patched only in the subcircuit leaves the extracted GDS unchanged or breaks LVS.
      - medium
-     - The fault must patch the layout script as well, with build = "make layout".
-     - the fault's entry.
-     - Not built yet; listed in signoff/pending as fault_bangbang_half_unit.
+     - The layout script reads the unit from the subcircuit, so one patch changes both, and the fault's build
+       remakes the GDS and the merged extraction (make extraction). The script widens the array's pitch for a
+       narrower unit, so that the hold capacitors clear the VBP spine.
+     - the fault's entry in signoff/bangbang.toml, bench bangbang; make half-unit-model.
+     - LVS matches the patched copy, and array_current reads 47.8 to 51.7 mA against 80 mA with the bench at 600 ns
+       (signoff run of signoff/bangbang.toml after f4cada9; in the run of f4cada9 the 300 ns bench gave no value).
+       The step's rise at tt grows from 34.0 to 42.1 ns on transistors and to 42.0 ns in the model.
    * - R26
      - A peak current limit cannot bring the switches under 4.0 V, since normal current already reads 4.01 V at
        fast_cold.
      - medium
      - Attempts two and three aimed at the clamp drop and the rail bounce (R21).
      - step deck, fast_cold.
-     - Attempt two kept at 4.17 and 4.20 V; analysis puts 4.0 V at 45 to 50 mA of inductor current with these
+     - Attempt two kept at 4.17 and 4.21 V; analysis puts 4.0 V at 45 to 50 mA of inductor current with these
        clamps (design notes, Switch stress). Open.
 
 Model against transistors
 -------------------------
 
 The averaged model (design/loop.py, `make averaged-model`) against the transistors (extracted, sign-off run of
-5222d93). The model has no switching ripple and no dead-time distortion beyond a fixed term, so it reads low on the
+f4cada9). The model has no switching ripple and no dead-time distortion beyond a fixed term, so it reads low on the
 sine, and it counts the array's turn-ons without the hold-off, which it leaves out.
 
 .. list-table::
@@ -279,40 +286,40 @@ sine, and it counts the array's turn-ons without the hold-off, which it leaves o
      - fast_cold extracted
    * - stability overshoot (%)
      - -0.1
-     - 2.2
-     - -0.2
      - 1.9
+     - -0.2
+     - 1.6
      - -0.1
-     - 2.1
+     - 1.8
      - 9.3
-     - 9.1
+     - 7.3
    * - settling (ns)
      - 161
      - 673
      - 436
-     - 785
+     - 768
      - 318
-     - 766
+     - 848
      - 170
-     - 150
+     - 142
    * - rise with the source (ns)
      - 36.0
-     - 34.0
+     - 33.5
      - 39.3
-     - 36.6
+     - 36.9
      - 38.6
-     - 37.1
+     - 37.2
      - 34.0
      - 31.2
    * - rise without it (ns)
      - 65.3
-     - 55.0
+     - 55.6
      - 100.3
-     - 95.3
+     - 98.1
      - 93.4
-     - 92.7
+     - 94.7
      - 50.9
-     - 48.4
+     - 49.7
    * - turn-ons of the source
      - 6
      - 1
@@ -324,22 +331,22 @@ sine, and it counts the array's turn-ons without the hold-off, which it leaves o
      - 1
    * - sine error (mV)
      - 48.7
-     - 71.0
+     - 74.6
      - 59.9
-     - 85.8
+     - 90.2
      - 49.1
-     - 79.8
+     - 82.7
      - 49.2
-     - 62.6
+     - 66.6
    * - start-up (ns)
      - 1260
-     - 1171
+     - 1187
      - 1572
-     - 1545
+     - 1566
      - 1559
-     - 1515
+     - 1539
      - 997
-     - 851
+     - 866
 
 The transistors settle two to four times slower than the model on the stability step at tt and the slow corners.
 Their averaged output creeps over the last millivolts with the slow pole near 300 ns that the model does not show

@@ -77,18 +77,18 @@ def trip(folder, out, run_name):
     plt.close(figure)
 
 
-def efficiency(sweeps, out, run_name):
+def efficiency(sweeps, out, run_name, points):
     figure, axes = plt.subplots(figsize=(6, 3), dpi=90)
     for corner, folder in sweeps:
-        points = {}
+        readings = {}
         for row in _values(Path(folder) / "values.csv"):
             if row["row"] == "efficiency":
                 envelope = float(row["where"].split("envelope=")[1].split()[0].rstrip(","))
-                points[envelope] = float(row["value"])
-        if not points:
-            raise measure.MeasureError(f"{folder}/values.csv holds no efficiency readings")
-        envelopes = sorted(points)
-        axes.plot(envelopes, [points[e] for e in envelopes], marker="o", label=corner)
+                readings[envelope] = float(row["value"])
+        if len(readings) != points:
+            raise measure.MeasureError(f"{folder}/values.csv holds {len(readings)} efficiency readings, not {points}")
+        envelopes = sorted(readings)
+        axes.plot(envelopes, [readings[e] for e in envelopes], marker="o", label=corner)
     axes.set_xlabel("output (V)")
     axes.set_ylabel("efficiency (%)")
     axes.set_title(f"efficiency into 50 ohm, BB_EN low\nschematic with the bang-bang block extracted, bench steady, {run_name}", fontsize=8)
@@ -158,11 +158,12 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the raw files, named in each title")
     parser.add_argument("--sweep", nargs=2, action="append", metavar=("CORNER", "FOLDER"),
                         help="an efficiency sweep's spec folder; only the efficiency plot is drawn")
+    parser.add_argument("--points", type=int, default=5, help="the outputs each sweep must give")
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
         if args.sweep:
-            efficiency(args.sweep, out, args.run)
+            efficiency(args.sweep, out, args.run, args.points)
         else:
             step(args.folder, args.corner, out, args.run)
             sine(args.folder, args.corner, out, args.run)
