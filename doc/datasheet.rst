@@ -380,7 +380,8 @@ ota_phase_margin reads 33.7 to 38.0 degrees. With a dead-time NOR input tied, de
 ns. A broken common-centroid connection fails LVS. The array unit's current source at half width fails
 array_current. In that run the bangbang bench ended before the weak array reached its trip point, and with the bench
 at 600 ns (`signoff run signoff/bangbang.toml` after f4cada9) the fault reads 47.8 to 51.7 mA. At tt it lengthens
-the step's rise from 34.0 to 42.1 ns on transistors and from 34.0 to 42.0 ns in the model (`make half-unit-model`).
+the step's rise from 33.5 to 41.8 ns on transistors and from 34.0 to 42.1 ns in the model (`make half-unit-model`,
+run after f4cada9 with the same circuits).
 
 Open rows
 ---------
@@ -418,7 +419,56 @@ Efficiency against the output voltage at tt and fast_cold, BB_EN low, steady dec
 
 .. image:: efficiency_sweep.png
 
-SWEEP
+The same runs give the ripple and the settled error at each output (steady deck, 0.5 us read after 0.4 us,
+schematic with the bang-bang block extracted). At 0.6 V and tt the duty alternates from period to period (0.26 and
+0.12, then 0.38 and 0), so the ripple reads 82.9 mV and the error 33.4 mV, over the 40 and 25 mV that the specification asks at 1.65 V. This is the same skipping that
+keeps ripple_range open. At 2.2 V the error reads 11.9 and 11.3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output (V)
+     - tt efficiency (%)
+     - tt ripple (mV)
+     - tt error (mV)
+     - fast_cold efficiency (%)
+     - fast_cold ripple (mV)
+     - fast_cold error (mV)
+   * - 0.6
+     - 41.0
+     - 82.9
+     - 33.4
+     - 37.6
+     - 13.6
+     - 1.98
+   * - 1.0
+     - 63.4
+     - 30.2
+     - 6.12
+     - 60.8
+     - 25.0
+     - 2.12
+   * - 1.4
+     - 74.6
+     - 28.2
+     - 4.80
+     - 73.4
+     - 29.5
+     - 1.73
+   * - 1.8
+     - 80.7
+     - 19.8
+     - 2.88
+     - 80.3
+     - 23.2
+     - 4.23
+   * - 2.2
+     - 84.3
+     - 21.2
+     - 11.9
+     - 84.5
+     - 27.6
+     - 11.3
 
 The bang-bang trip over 30 mismatch samples at each corner, three levels a sample, 67.1 to 103.4 mV against the
 40 to 120 mV window.

@@ -621,5 +621,5 @@ transistors do (85.4 mV at tt against the trip deck's 85.8 mV). The hold-off the
 
 **A weak array never reached its trip point in the bench's deck.** Under the planted half-width unit the array's
 49.8 mA brings the output of the current deck to its trip point only after about 430 ns, and the 300 ns deck ended
-first, so the bench stopped. Fix: the deck runs 600 ns. `make half-unit-model` then gives a rise of 42.1 ns on
-transistors and 42.0 ns in the model, against 34.0 and 34.0 ns without the fault, at tt.
+first, so the bench stopped. Fix: the deck runs 600 ns. `make half-unit-model` then gives a rise of 41.8 ns on
+transistors and 42.1 ns in the model, against 33.5 and 34.0 ns without the fault, at tt (with the smaller drivers).

@@ -255,7 +255,8 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
      - the fault's entry in signoff/bangbang.toml, bench bangbang; make half-unit-model.
      - LVS matches the patched copy, and array_current reads 47.8 to 51.7 mA against 80 mA with the bench at 600 ns
        (signoff run of signoff/bangbang.toml after f4cada9; in the run of f4cada9 the 300 ns bench gave no value).
-       The step's rise at tt grows from 34.0 to 42.1 ns on transistors and to 42.0 ns in the model.
+       The step's rise at tt grows from 33.5 to 41.8 ns on transistors and from 34.0 to 42.1 ns in the model
+       (make half-unit-model).
    * - R26
      - A peak current limit cannot bring the switches under 4.0 V, since normal current already reads 4.01 V at
        fast_cold.

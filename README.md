@@ -94,7 +94,8 @@ against 80 mA. The four planted faults are caught. With the OTA's Miller zero re
 common-centroid connection fails LVS. The array unit's current source at half width fails array_current; in that run
 the bangbang bench's 300 ns ended before the weak array reached its trip point, and with the bench at 600 ns (commit
 after f4cada9, `signoff run signoff/bangbang.toml`) the fault reads 47.8 to 51.7 mA. `make half-unit-model` gives
-its step rise at tt as 42.1 ns on transistors and 42.0 ns in the model, against 34.0 and 34.0 ns without it.
+its step rise at tt as 41.8 ns on transistors and 42.1 ns in the model, against 33.5 and 34.0 ns without it
+(run after f4cada9 with the same circuits).
 
 The sign-off run took 160.0 CPU-minutes by GNU time (both configurations, children included, faults and the model
 bench too), against the plan's 180 (aim 150). Its whole-loop decks ran at 198 to 279 CPU seconds a simulated
