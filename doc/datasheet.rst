@@ -379,7 +379,8 @@ the four corners. Each of the four planted faults is caught. With the OTA's Mill
 ota_phase_margin reads 33.7 to 38.0 degrees. With a dead-time NOR input tied, dead_time_rising reads -0.038 to 0.057
 ns. A broken common-centroid connection fails LVS. The array unit's current source at half width fails
 array_current. In that run the bangbang bench ended before the weak array reached its trip point, and with the bench
-at 600 ns (`signoff run signoff/bangbang.toml` after f4cada9) the fault reads 47.8 to 51.7 mA. At tt it lengthens
+at 600 ns the same sign-off on a clean clone of 0fbd8e3 reads 47.8 to 51.7 mA under the fault, with every figure of
+the table unchanged. At tt it lengthens
 the step's rise from 33.5 to 41.8 ns on transistors and from 34.0 to 42.1 ns in the model (`make half-unit-model`,
 run after f4cada9 with the same circuits).
 
@@ -395,8 +396,8 @@ corners, and the switch stress at fast_cold (4.17 and 4.21 V against 4.0 V, set 
 the step's inductor current and the rail bounce). The two stretch rows are missed too. Efficiency reaches 78.8 % at
 tt against 80 %, after the drivers went to 0.4 times their width. The two-tone envelope gives 54.5 to 64.6 mV RMS
 against 50 mV in the model, because the buck alone pulls the output down on the envelope's falling slopes. The
-sign-off run took 160.0 CPU-minutes, both configurations, faults and the model bench included, against a budget of
-180 (aim 150).
+sign-off run of f4cada9 took 160.0 CPU-minutes, both configurations, faults and the model bench included, and that
+of 0fbd8e3 took 190.0 on a slower day, against a budget of 180 (aim 150), so the budget stays open.
 
 Curves
 ------

@@ -151,7 +151,11 @@ CPU-minutes at steps of up to 1 ns, where 3565 of its 3652 time points sat at th
 time, and its 360 readings agree with the 1 ns run's within 0.19 mV. A stability step at 0.3 us in place of 0.6 us
 moved the settling at slow_hot from 785 to 885 ns, so the deck keeps its start. With the model bench's 2.6
 CPU-minutes a corner added, the sign-off run of f4cada9 took 160.0, with its whole-loop decks at 198 to 279 CPU seconds
-a simulated microsecond against 143 to 216 in the run of 142.5. Open as cpu_budget.
+a simulated microsecond against 143 to 216 in the run of 142.5, and the run of 0fbd8e3 took 190.0 at 204 to 286.
+The steady deck at tt spends its time at edges, not at the step cap. A cap of 0.25 ns with a 1 fF shunt took 193
+CPU seconds against 189, trapezoidal integration 217, and a reltol of 2e-3 took 139 with 78.67 % efficiency, 24.6 mV of
+ripple and 0.78 mV of error against 78.80 %, 23.5 and 0.51 (single runs outside CI). The looser tolerance is the next
+candidate, but it moves every figure and needs a whole run at every corner. Open as cpu_budget.
 
 **Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter
 mismatch, since the kit's devices inside are subcircuits themselves. Fix: the unit takes a units parameter that

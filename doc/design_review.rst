@@ -210,7 +210,7 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
      - Settled starts, shorter windows, and the step deck at the shared truncation tolerance; CI prints the total.
      - CI's CPU log.
      - 160.0 CPU-minutes (156.1 for the modulator with the model bench, 4.0 for the bang-bang block), within 180
-       but over the aim of 150. The older decks took 197.9, 180.1 and 142.5 in three runs on the same machine
+       but over the aim of 150, and 190.0 for the same decks in the run of 0fbd8e3 (185.1 and 4.8). The older decks took 197.9, 180.1 and 142.5 in three runs on the same machine
        (5222d93, 2983746 and 64b89fc), so the machine moves the total by about a third. Open as cpu_budget.
    * - R21
      - The switches saw 4.35 and 4.30 V at fast_cold during the large steps.
@@ -254,7 +254,7 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
        narrower unit, so that the hold capacitors clear the VBP spine.
      - the fault's entry in signoff/bangbang.toml, bench bangbang; make half-unit-model.
      - LVS matches the patched copy, and array_current reads 47.8 to 51.7 mA against 80 mA with the bench at 600 ns
-       (signoff run of signoff/bangbang.toml after f4cada9; in the run of f4cada9 the 300 ns bench gave no value).
+       (sign-off run of 0fbd8e3; in the run of f4cada9 the 300 ns bench gave no value).
        The step's rise at tt grows from 33.5 to 41.8 ns on transistors and from 34.0 to 42.1 ns in the model
        (make half-unit-model).
    * - R26

@@ -46,7 +46,7 @@ stays near 4.6 at every corner. The plan, its review and the averaged model are 
 
 The datasheet, doc/datasheet.rst, gives the operating conditions, the changes from the earlier design, the curves
 and the same table. Every figure below comes from one run of `.ci/run` on a clean clone of commit f4cada9. Later
-commits change documents, the pending list, plots and the bangbang bench's length, which leaves its figures as they were: `signoff run signoff/tuprise.toml` at the four locked corners (tt
+commits change documents, the pending list, plots and the bangbang bench's length, and a run of 0fbd8e3 gave the same figures: `signoff run signoff/tuprise.toml` at the four locked corners (tt
 3.3 V 27 C, slow_hot 3.0 V 85 C, slow_cold 3.0 V -20 C, fast_cold 3.6 V -20 C), which ended SIGNOFF OPEN, and
 `signoff run signoff/bangbang.toml`, which ended SIGNOFF PASS. The table was printed by `python3 -m tuprise.table
 signoff/tuprise.toml build/signoff/tuprise --markdown` from that run. Every whole-loop deck, the trip deck and the
@@ -91,16 +91,17 @@ The bang-bang block alone (signoff/bangbang.toml, same run) has no DRC error, ma
 ports), carries 4911 fF of extracted wiring and gives an array current of 89.3 to 100.1 mA over the four corners,
 against 80 mA. The four planted faults are caught. With the OTA's Miller zero resistor shorted, ota_phase_margin reads
 33.7 to 38.0 degrees. With a dead-time NOR input tied, dead_time_rising reads -0.038 to 0.057 ns. A broken
-common-centroid connection fails LVS. The array unit's current source at half width fails array_current; in that run
-the bangbang bench's 300 ns ended before the weak array reached its trip point, and with the bench at 600 ns (commit
-after f4cada9, `signoff run signoff/bangbang.toml`) the fault reads 47.8 to 51.7 mA. `make half-unit-model` gives
-its step rise at tt as 41.8 ns on transistors and 42.1 ns in the model, against 33.5 and 34.0 ns without it
-(run after f4cada9 with the same circuits).
+common-centroid connection fails LVS. The array unit's current source at half width fails array_current; in the
+run of f4cada9 the bangbang bench's 300 ns ended before the weak array reached its trip point, and with the bench at
+600 ns the run of 0fbd8e3 reads 47.8 to 51.7 mA under the fault. `make half-unit-model` gives its step rise at tt as
+41.8 ns on transistors and 42.1 ns in the model, against 33.5 and 34.0 ns without it (same circuits, after f4cada9).
 
-The sign-off run took 160.0 CPU-minutes by GNU time (both configurations, children included, faults and the model
-bench too), against the plan's 180 (aim 150). Its whole-loop decks ran at 198 to 279 CPU seconds a simulated
-microsecond, against 143 to 216 in the run of 64b89fc, which took 142.5 in all. The trip deck now steps at up to 2 ns
-(see the design notes).
+The same `.ci/run` on a clean clone of 0fbd8e3, which adds documents, the pending list, plots and the bangbang
+bench's longer run, gave every figure of the table unchanged. By GNU time (both configurations, children included,
+faults and the model bench too) the run of f4cada9 took 160.0 CPU-minutes and that of 0fbd8e3 190.0, against the
+plan's 180 (aim 150). Their whole-loop decks ran at 198 to 279 and 204 to 286 CPU seconds a simulated microsecond,
+against 143 to 216 in the run of 64b89fc, which took 142.5 in all, so the machine's speed moves the total by a third
+and the budget stays open as cpu_budget. The trip deck now steps at up to 2 ns (see the design notes).
 
 Open, and listed in signoff/pending with their best figures and three recorded attempts each: regulation and ripple
 at the ends of the range after large steps, hand-over at slow_hot, settling_fast, and the switch stress at fast_cold.
