@@ -155,7 +155,13 @@ a simulated microsecond against 143 to 216 in the run of 142.5, and the run of 0
 The steady deck at tt spends its time at edges, not at the step cap. A cap of 0.25 ns with a 1 fF shunt took 193
 CPU seconds against 189, trapezoidal integration 217, and a reltol of 2e-3 took 139 with 78.67 % efficiency, 24.6 mV of
 ripple and 0.78 mV of error against 78.80 %, 23.5 and 0.51 (single runs outside CI). The looser tolerance is the next
-candidate, but it moves every figure and needs a whole run at every corner. Open as cpu_budget.
+candidate, but it moves every figure and needs a whole run at every corner. It also moves the open rows far more than
+the binding ones. The step deck at fast_cold took 173 against 277 CPU seconds a simulated microsecond, with the same
+rise (31.3 against 31.2 ns) and stress (4.17 and 4.22 V), but its 0.6 V plateau read 4.9 mV of error and 57 mV of
+ripple against 20.6 and 88, and the stability deck at slow_cold settled in 701 against 848 ns (single runs of the
+sign-off decks of 0fbd8e3 with one more .option line, outside CI). The skipped pulses at 0.6 V and the slow tail
+after the step therefore depend on the solver's tolerance as well as on the circuit, so their figures carry an
+uncertainty of that size, and a tolerance chosen for CPU must not be credited with closing them. Open as cpu_budget.
 
 **Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter
 mismatch, since the kit's devices inside are subcircuits themselves. Fix: the unit takes a units parameter that
