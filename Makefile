@@ -43,9 +43,9 @@ plots:
 	mkdir -p build/plots
 	$(PYTHON) design/loop.py --plots build/plots
 
-# Datasheet plots of the step, the sine and the trip samples, from the last signoff run, which RUN names
-# (make figures RUN="sign-off run of 1234abc").
-figures:
+# Datasheet plots of the step, the sine, the trip samples and the model's two-tone run and loop gain, from the last
+# signoff run, which RUN names (make figures RUN="sign-off run of 1234abc").
+figures: model-binary
 	test -n "$(RUN)"
 	$(PYTHON) -m tuprise.figures --folder build/signoff/tuprise/spec --corner tt --out doc --run "$(RUN)"
 
@@ -83,8 +83,6 @@ extraction: layout
 picture: layout
 	$(KLAYOUT) -zz -r layout/picture.py
 
-# The real-number switching model, built by Verilator into build/model/modulator with plain -O2.
-VERILATOR ?= verilator
 # How the planted half-width unit moves the model's step rise at tt. The model bench runs on the project and on a
 # copy of its tracked files with the fault's patch, each with its own drawing and extraction.
 half-unit-model: extraction model-binary
@@ -99,6 +97,8 @@ half-unit-model: extraction model-binary
 	        $$run/spec/model/tt/command.log || exit 1; \
 	done
 
+# The real-number switching model, built by Verilator into build/model/modulator with plain -O2.
+VERILATOR ?= verilator
 .PHONY: model-binary
 model-binary: build/model/modulator
 

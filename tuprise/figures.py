@@ -13,7 +13,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import measure, raw  # noqa: E402
+from . import measure, raw, table  # noqa: E402
 from .post import PERIOD  # noqa: E402
 
 
@@ -59,12 +59,11 @@ def _values(path):
 
 
 def trip(folder, out, run_name):
-    rows = [row for row in _values(Path(folder) / "values.csv") if row["row"] == "trip"]
-    if not rows:
+    readings = table.read_values(Path(folder) / "values.csv").get("trip")
+    if not readings:
         raise measure.MeasureError(f"{folder}/values.csv holds no trip readings")
     figure, axes = plt.subplots(figsize=(6, 3), dpi=90)
-    corners = list(dict.fromkeys(row["where"].split()[0] for row in rows))
-    values = [[float(row["value"]) for row in rows if row["where"].split()[0] == corner] for corner in corners]
+    corners, values = list(readings), list(readings.values())
     axes.hist(values, bins=range(40, 121, 2), stacked=True, label=[f"{corner}, {len(v)} readings" for corner, v in zip(corners, values)])
     axes.axvline(40, color="black", linewidth=0.8)
     axes.axvline(120, color="black", linewidth=0.8)
