@@ -28,8 +28,8 @@ signoff: extraction
 	$(PYTHON) -m tuprise.cpu --minutes $(foreach config,$(CONFIGS),build/cpu_$(basename $(notdir $(config))).txt) || status=1; \
 	exit $$status
 
-# The headline 0.6 to 2.2 V step at the typical corner.
-step:
+# The headline 0.6 to 2.2 V step at the typical corner. Every whole-loop deck simulates the drawn bang-bang block.
+step: extraction
 	$(SIGNOFF) sim $(CONFIG) step --corner tt
 
 # The switching model against the transistors at tt, with its parameters from the block decks.
@@ -54,7 +54,7 @@ figures: model-binary
 # gave its efficiency.
 SWEEP = 0.6,1.0,1.4,1.8,2.2
 comma := ,
-efficiency-sweep:
+efficiency-sweep: extraction
 	test -n "$(RUN)"
 	for corner in tt fast_cold; do \
 	    $(SIGNOFF) sim $(CONFIG) steady --corner $$corner --at envelope=$(SWEEP) --out build/sweep_$$corner \
@@ -65,10 +65,14 @@ efficiency-sweep:
 
 # The bang-bang block's GDS, from circuit/bangbang.sp. The old GDS goes first, so that a failed
 # script cannot leave a stale one behind.
+# IHP's PCell library writes preprocessed modules under a fixed name in the temporary folder and deletes them, so
+# each KLayout run gets a folder of its own, and two builds at once (the faults' copies) cannot take each other's.
 layout:
-	mkdir -p build/layout
+	mkdir -p build/layout build/tmp
 	rm -f build/layout/bangbang.gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bangbang.py
+	folder=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) && \
+	    TMPDIR=$$folder KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bangbang.py && \
+	    rm -rf $$folder
 	test -s build/layout/bangbang.gds
 
 # Magic's extraction of the bang-bang block, then the same with its parallel fingers merged, which
