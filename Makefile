@@ -110,3 +110,19 @@ build/model/modulator: model/modulator.sv model/harness.cpp
 	mkdir -p build/model
 	$(VERILATOR) --cc --exe --build -j 2 --top-module modulator --Mdir build/model/obj -o ../modulator \
 	    -CFLAGS -O2 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" model/modulator.sv model/harness.cpp
+
+# Envelope bandwidth: the switching model on sine envelopes of 0.5 to 5 MHz at tt and slow_hot, with the parameters
+# that the model bench takes from its block decks at each corner, beside the sine deck's 1 MHz figure of the last
+# sign-off run. signoff sim exits 1 where the model bench misses a row, and its parameters are written before its
+# transistor step, so the sweep goes on and fails only where a corner's parameter file is missing.
+BANDWIDTH_CORNERS = tt slow_hot
+.PHONY: bandwidth
+bandwidth: extraction model-binary
+	for corner in $(BANDWIDTH_CORNERS); do \
+	    rm -rf build/bandwidth/$$corner; \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/bandwidth/$$corner \
+	        || echo "bandwidth: the model bench missed a row or failed at $$corner"; \
+	done
+	$(PYTHON) -m tuprise.bandwidth --model build/model/modulator --values build/signoff/tuprise/spec/values.csv \
+	    --out build/bandwidth/sweep \
+	    $(foreach corner,$(BANDWIDTH_CORNERS),--params $(corner)=build/bandwidth/$(corner)/spec/model/$(corner)/model.params)
