@@ -30,19 +30,35 @@ def test_lag_gives_its_known_error():
     run = synthetic(frequency, lambda time, envelope: bandwidth.sine(time - lag, frequency) + ripple(time))
     averaging = math.sin(math.pi * frequency * bandwidth.PERIOD) / (math.pi * frequency * bandwidth.PERIOD)
     expected = 2 * 0.7 * math.sin(math.pi * frequency * lag) * averaging
-    assert bandwidth.peak_error(run, frequency) == pytest.approx(expected, rel=5e-3)
+    found = bandwidth.errors(run, frequency)
+    assert found["first"] == pytest.approx(expected, rel=5e-3)
+    assert found["every"] == pytest.approx(expected, rel=5e-3)
 
 
-def test_only_the_period_after_settling_is_measured():
+def bump(at):
+    return lambda time, envelope: envelope + 0.3 * (np.abs(time - at) < 50e-9)
+
+
+def test_settling_period_is_not_measured():
     frequency = 2e6
+    found = bandwidth.errors(synthetic(frequency, bump(0.5 / frequency)), frequency)
+    assert found["first"] < 1e-3
+    assert found["every"] < 1e-3
 
-    def bump(at):
-        return lambda time, envelope: envelope + 0.3 * (np.abs(time - at) < 50e-9)
 
-    early = synthetic(frequency, bump(0.5 / frequency))
-    late = synthetic(frequency, bump(1.5 / frequency))
-    assert bandwidth.peak_error(early, frequency) < 1e-3
-    assert bandwidth.peak_error(late, frequency) == pytest.approx(0.3, rel=1e-3)
+def test_first_period_and_every_period():
+    frequency = 2e6
+    first = bandwidth.errors(synthetic(frequency, bump(1.5 / frequency)), frequency)
+    later = bandwidth.errors(synthetic(frequency, bump(3.5 / frequency)), frequency)
+    assert first["first"] == pytest.approx(0.3, rel=1e-3)
+    assert first["every"] == pytest.approx(0.3, rel=1e-3)
+    assert later["first"] < 1e-3
+    assert later["every"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_measured_periods():
+    assert [bandwidth.periods(frequency) for frequency in (0.5e6, 1e6, 5e6)] == [3, 4, 20]
+    assert bandwidth.run_stop(1e6) == pytest.approx(5e-6 + bandwidth.PERIOD)
 
 
 def test_envelope_runs_from_the_low_level_to_the_high_one():
@@ -60,14 +76,15 @@ def test_envelope_file_covers_the_run(tmp_path):
     pairs = np.array([[float(word) for word in line.split(",")] for line in lines[1:] if line])
     assert pairs[0] == pytest.approx([0, 0.8])
     assert pairs[:, 1].max() == pytest.approx(2.2, abs=1e-6)
-    assert pairs[-1, 0] >= bandwidth.window(frequency)[1]
+    assert pairs[-1, 0] >= bandwidth.run_stop(frequency) - 1e-12
 
 
-def test_run_that_stops_before_the_measured_period_ends_fails():
+@pytest.mark.parametrize("stop", [1.9e-6, 4.9e-6])
+def test_run_that_stops_before_the_measured_periods_end_fails(stop):
     frequency = 1e6
-    run = synthetic(frequency, lambda time, envelope: envelope, stop=1.9e-6)
+    run = synthetic(frequency, lambda time, envelope: envelope, stop=stop)
     with pytest.raises(bandwidth.BandwidthError, match="stops"):
-        bandwidth.peak_error(run, frequency)
+        bandwidth.errors(run, frequency)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -128,6 +145,6 @@ def test_model_runs_a_sine_through_its_command_line(tmp_path):
     built = subprocess.run(["make", "-C", str(ROOT), "model-binary"], capture_output=True, text=True, timeout=300)
     assert built.returncode == 0, built.stderr[-2000:]
     errors = bandwidth.sweep(BINARY, ROOT / "model" / "typical.params", tmp_path, frequencies=(5e6,))
-    assert 0.02 < errors[5e6] < 1.0
+    assert 0.02 < errors[5e6]["first"] <= errors[5e6]["every"] < 1.0
     with pytest.raises(bandwidth.BandwidthError, match="no parameter file"):
         bandwidth.sweep(BINARY, tmp_path / "missing.params", tmp_path, frequencies=(5e6,))

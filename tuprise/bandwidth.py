@@ -20,6 +20,9 @@ ENVELOPE_STEP = 1e-9
 TRACKING_ROW = "tracking"
 REFERENCE_FREQUENCY = 1e6
 COLUMNS = ("time", "output", "env_pin")
+# Above 1 MHz the array fires on some rising flanks and not on others, so the error changes from one period to the
+# next and the first measured period alone can read low.
+MEASURED_PERIODS, MEASURED_TIME = 3, 4e-6
 
 
 class BandwidthError(Exception):
@@ -37,9 +40,14 @@ def window(frequency):
     return 1 / frequency, 2 / frequency
 
 
+def periods(frequency):
+    """Measured periods after the settling one: at least three and at least 4 us."""
+    return max(MEASURED_PERIODS, math.ceil(MEASURED_TIME * frequency - 1e-9))
+
+
 def run_stop(frequency):
-    """The model runs one switching period past the measured period, so that its last sample lies beyond it."""
-    return window(frequency)[1] + PERIOD
+    """The model runs one switching period past the measured periods, so that its last sample lies beyond them."""
+    return (1 + periods(frequency)) / frequency + PERIOD
 
 
 def write_envelope(path, frequency):
@@ -77,16 +85,24 @@ def read_run(path):
     return {name: data[:, header.index(name)] for name in COLUMNS}
 
 
-def peak_error(run, frequency):
-    """Largest difference of the output and the ENV pin, each averaged over each switching period, over the
-    measured period."""
-    start, stop = window(frequency)
+def peak_error(run, start, stop):
+    """Largest difference of the output and the ENV pin, each averaged over each switching period, from start to
+    stop."""
     if run["time"][-1] < stop:
-        raise BandwidthError(f"the run at {frequency / 1e6:g} MHz stops at {run['time'][-1] * 1e6:.4g} us, "
-                             f"before {stop * 1e6:.4g} us")
+        raise BandwidthError(f"the run stops at {run['time'][-1] * 1e6:.4g} us, before {stop * 1e6:.4g} us")
     try:
         return measure.tracking_error(run["time"], run["output"], run["env_pin"], PERIOD, start, stop)
     except measure.MeasureError as error:
+        raise BandwidthError(str(error)) from None
+
+
+def errors(run, frequency):
+    """The peak error over the first period after settling, as the sine deck, and over every measured period."""
+    start, stop = window(frequency)
+    try:
+        return {"first": peak_error(run, start, stop),
+                "every": peak_error(run, start, start + periods(frequency) / frequency)}
+    except BandwidthError as error:
         raise BandwidthError(f"the run at {frequency / 1e6:g} MHz: {error}") from None
 
 
@@ -135,7 +151,7 @@ def sweep(binary, parameters, folder, frequencies=FREQUENCIES):
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(parameters).is_file():
         raise BandwidthError(f"no parameter file {parameters} (the model bench writes it from its block decks)")
-    return {frequency: peak_error(run_model(binary, parameters, frequency, folder), frequency)
+    return {frequency: errors(run_model(binary, parameters, frequency, folder), frequency)
             for frequency in frequencies}
 
 
@@ -148,23 +164,26 @@ def corner_parameters(text):
 
 def report(results, references, values):
     lines = ["Envelope bandwidth: sine envelopes from 0.8 to 2.2 V with BB_EN high, peak error of the output against",
-             "ENV, each averaged over each switching period, over one period after one period of settling.",
-             "model: the switching model with the parameters of the model bench's block decks at the corner.",
+             "ENV, each averaged over each switching period, after one period of settling.",
+             "model: the switching model with the parameters of the model bench's block decks at the corner, over the",
+             "first period after settling (as the sine deck) and over every measured period "
+             f"(at least {MEASURED_PERIODS} periods and {MEASURED_TIME * 1e6:g} us).",
              f"transistors: the sine deck's {REFERENCE_FREQUENCY / 1e6:g} MHz figure (tracking row) from {values}, "
              "bang-bang block extracted.", "",
-             f"{'corner':<10}{'MHz':>6}{'model mV':>11}{'transistors mV':>16}"]
-    for corner, errors in results.items():
-        value, missing = references[corner]
-        for frequency, error in errors.items():
+             f"{'corner':<10}{'MHz':>6}{'model, first mV':>17}{'model, every mV':>17}{'transistors mV':>16}"]
+    for corner, found in results.items():
+        value = references[corner][0]
+        for frequency, error in found.items():
             beside = ""
             if frequency == REFERENCE_FREQUENCY:
                 beside = f"{value * 1e3:.1f}" if value is not None else "none"
-            lines.append(f"{corner:<10}{frequency / 1e6:>6g}{error * 1e3:>11.1f}{beside:>16}")
+            lines.append(f"{corner:<10}{frequency / 1e6:>6g}{error['first'] * 1e3:>17.1f}{error['every'] * 1e3:>17.1f}"
+                         f"{beside:>16}")
     lines.append("")
-    for corner, errors in results.items():
-        tracked = highest_tracked(errors)
-        text = f"{tracked / 1e6:g} MHz" if tracked is not None else f"none of the sweep, from {min(errors) / 1e6:g} MHz"
-        lines.append(f"{corner}: highest frequency tracked within {LIMIT * 1e3:.0f} mV (model): {text}")
+    for corner, found in results.items():
+        tracked = highest_tracked({frequency: error["every"] for frequency, error in found.items()})
+        text = f"{tracked / 1e6:g} MHz" if tracked is not None else f"none of the sweep, from {min(found) / 1e6:g} MHz"
+        lines.append(f"{corner}: highest frequency tracked within {LIMIT * 1e3:.0f} mV in every period (model): {text}")
     for corner, (value, missing) in references.items():
         if missing:
             lines.append(f"{corner}: no transistor figure ({missing})")
@@ -174,12 +193,14 @@ def report(results, references, values):
 def write_table(path, results, references):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "frequency_mhz", "model_error_mv", "transistor_error_mv"])
-        for corner, errors in results.items():
+        writer.writerow(["corner", "frequency_mhz", "model_first_period_mv", "model_every_period_mv",
+                         "transistor_error_mv"])
+        for corner, found in results.items():
             value = references[corner][0]
-            for frequency, error in errors.items():
+            for frequency, error in found.items():
                 beside = f"{value * 1e3:.2f}" if value is not None and frequency == REFERENCE_FREQUENCY else ""
-                writer.writerow([corner, f"{frequency / 1e6:g}", f"{error * 1e3:.2f}", beside])
+                writer.writerow([corner, f"{frequency / 1e6:g}", f"{error['first'] * 1e3:.2f}",
+                                 f"{error['every'] * 1e3:.2f}", beside])
 
 
 def main(argv=None):
