@@ -42,7 +42,8 @@ rload out 0 50
 Xpin_fb fb out package_pin
 .ends ota_fixture
 
-* The OTA alone with its inputs forced apart gives its output limits. The networks load VC with capacitance only.
+* The OTA alone with its inputs forced apart gives its output limits and how long it takes to leave them. VC
+* carries the output-side network with INN held, as while the loop holds it.
 .subckt ota_alone SUPPLY INP INN VC
 Xpin_vdda vdda SUPPLY package_pin
 Xpin_vssa vssa 0 package_pin
@@ -54,6 +55,8 @@ Xota INP INN VC ib_ota vdda vssa ota
 rcomparator_bias ib_cmp vdda 100k
 rbb_bias ib_bb vdda 100k
 rofs_bias ib_ofs vdda 100k
+venv_load env_load 0 1.3
+Xload env_load env_load inp_load INN VC vdda vdda vssa compensation
 .ends ota_alone
 
 * The envelope falls by 0.6 V and rises by 1 V 60 ns later, each in 1 ns, so that VC slews across its range. By
@@ -64,8 +67,15 @@ venv env_source 0 pwl(0 {env_dc} 10n {env_dc} 11n {env_dc - 0.6} {rise_at} {env_
 Xfixture supply env_source vc vc_load ota_fixture
 vinject vc vc_load dc 0 ac 1
 
+* INP less INN holds VC at a limit for 100 ns, then reverses to a small error until VC has left it, low and then
+* high, at an error of error_small and then of error_large. The bench times each departure.
+.param error_small=10m error_large=20m
+.param low_small=100n high_small=450n low_large=800n high_large=1150n recovery_stop=1400n
 vcommon common 0 0.65
-vdifference plus common 0
+vdifference plus common dc 0 pwl(0 -0.1 {low_small} -0.1 {low_small+1n} {error_small}
++ {high_small-101n} {error_small} {high_small-100n} 0.1 {high_small} 0.1 {high_small+1n} {-error_small}
++ {low_large-101n} {-error_small} {low_large-100n} -0.1 {low_large} -0.1 {low_large+1n} {error_large}
++ {high_large-101n} {error_large} {high_large-100n} 0.1 {high_large} 0.1 {high_large+1n} {-error_large})
 Xlimits supply plus common vc_alone ota_alone
 
 .control
@@ -73,9 +83,11 @@ set num_threads=1
 save vc vc_alone xfixture.inp xfixture.inn
 dc vdifference -0.2 0.2 0.4
 write model_ota_dc.raw v(vc_alone)
-ac dec 10 1 100meg
+ac dec 10 1 1g
 write model_ota_ac.raw v(vc) v(xfixture.inp) v(xfixture.inn)
 tran 0.05n 90n
 write model_ota_tran.raw v(vc)
+tran 0.2n 1400n 0 0.5n
+write model_ota_recovery.raw v(vc_alone)
 .endc
 .end

@@ -28,17 +28,17 @@ Ccontrol vdda control_esr 100p
 Rcontrol control_esr vssa 1
 
 * The amplitude loop starts settled and is read over four periods from its eighth, as in the ramp amplitude bench.
-* Each top is read just before a clock edge and each bottom within 4 ns after it.
+* The reset's timing is read against CLK's crossing of VDDA/2 at the pin, with steps of at most 50 ps.
 .param first_edge=142n periods=4
 .include settled_ramp.sp
 .ic v(ramp)={settled_ramp} v(xramp.replica)={settled_ramp} v(xramp.peak)={settled_ramp} v(xramp.control)={settled_control}
 
 .option cshunt=1e-15 method=trap
-.tran 0.1n 223n 0 0.25n
+.tran 0.02n 225n 0 0.05n
 .control
 set num_threads=1
-save v(ramp)
+save v(ramp) v(clk) v(vdda)
 run
-write model_ramp.raw v(ramp)
+write model_ramp.raw v(ramp) v(clk) v(vdda)
 .endc
 .end

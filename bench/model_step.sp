@@ -2,8 +2,8 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-* The step deck's first 0.6 us: the settled 0.6 V plateau and 0.3 us after the step.
-.param envelope_low=0.6 envelope_high=2.2 step_at=0.3u measure_stop=0.6u
+* The step deck's settled 0.6 V plateau and 0.6 us after the step.
+.param envelope_low=0.6 envelope_high=2.2 step_at=0.3u measure_stop=0.9u
 .param start_envelope={envelope_low}
 .include settled.sp
 

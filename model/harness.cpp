@@ -33,11 +33,15 @@ Real-number switching model of the Tuprise loop (model/modulator.sv), stepped ev
 
 --params FILE       corner parameters, one `name value` a line in SI units, # starts a comment.
                     Every name of the model's contract must be there: supply resistor_scale
-                    capacitor_scale ota_gain ota_unity ota_slew control_low control_high ramp_low
-                    ramp_high pair_ratio derivative_reference comparator_delay driver_delay_rise
-                    driver_delay_fall dead_time_rise dead_time_fall pmos_resistance
-                    nmos_resistance clamp_drop bangbang_offset bangbang_hysteresis bangbang_delay
-                    bangbang_current bangbang_hold_off bangbang_hold_lift.
+                    capacitor_scale ota_gain ota_unity ota_zero ota_pole ota_slew control_low
+                    control_high control_knee_low control_knee_high ota_overrange_low
+                    ota_overrange_high ramp_low ramp_high ramp_peak_at
+                    reset_fall_start reset_fall reset_end pair_ratio derivative_reference
+                    comparator_offset comparator_hysteresis preamp_time preamp_limit
+                    trigger_delay_rise trigger_delay_fall driver_delay_rise driver_delay_fall
+                    dead_time_rise dead_time_fall pmos_resistance nmos_resistance clamp_drop
+                    bangbang_offset bangbang_hysteresis bangbang_delay bangbang_current
+                    bangbang_hold_off bangbang_hold_lift.
 --envelope          step: 0.6 V, then 0.6 to 2.2 V in 20 ns from 0.3 us, held (bench/step.sp).
                     two_tone: 0.6 + 1.6 |cos(pi 1 MHz t)| V.
                     FILE.csv: time,envelope pairs, linear between them and held beyond them.
@@ -60,11 +64,13 @@ Exits with 2 on a bad parameter file, a missing name or bad arguments.
 )";
 
 const char* REQUIRED[] = {
-    "supply", "resistor_scale", "capacitor_scale", "ota_gain", "ota_unity", "ota_slew", "control_low",
-    "control_high", "ramp_low", "ramp_high", "pair_ratio", "derivative_reference", "comparator_delay",
-    "driver_delay_rise", "driver_delay_fall", "dead_time_rise", "dead_time_fall", "pmos_resistance",
-    "nmos_resistance", "clamp_drop", "bangbang_offset", "bangbang_hysteresis", "bangbang_delay",
-    "bangbang_current", "bangbang_hold_off", "bangbang_hold_lift"};
+    "supply", "resistor_scale", "capacitor_scale", "ota_gain", "ota_unity", "ota_zero", "ota_pole", "ota_slew",
+    "control_low", "control_high", "control_knee_low", "control_knee_high", "ota_overrange_low",
+    "ota_overrange_high", "ramp_low", "ramp_high", "ramp_peak_at", "reset_fall_start", "reset_fall", "reset_end",
+    "pair_ratio", "derivative_reference", "comparator_offset", "comparator_hysteresis", "preamp_time",
+    "preamp_limit", "trigger_delay_rise", "trigger_delay_fall", "driver_delay_rise", "driver_delay_fall",
+    "dead_time_rise", "dead_time_fall", "pmos_resistance", "nmos_resistance", "clamp_drop", "bangbang_offset",
+    "bangbang_hysteresis", "bangbang_delay", "bangbang_current", "bangbang_hold_off", "bangbang_hold_lift"};
 
 std::map<std::string, double> parameters;
 
@@ -111,22 +117,31 @@ void read_parameters(const std::string& path) {
             std::fprintf(stderr, "modulator: %s: %s is not used by the model\n", path.c_str(), entry.first.c_str());
 
     auto& p = parameters;
-    const char* positive[] = {"supply", "resistor_scale", "capacitor_scale", "ota_gain", "ota_unity", "ota_slew",
-                              "pair_ratio", "pmos_resistance", "nmos_resistance", "bangbang_current"};
+    const char* positive[] = {"supply", "resistor_scale", "capacitor_scale", "ota_gain", "ota_unity", "ota_zero",
+                              "ota_pole", "control_knee_low", "control_knee_high", "ota_slew",
+                              "pair_ratio", "preamp_time", "preamp_limit", "reset_fall", "pmos_resistance",
+                              "nmos_resistance", "bangbang_current"};
     for (const char* name : positive)
         if (!(p[name] > 0)) fail(std::string(name) + " must be positive");
     const char* not_negative[] = {"dead_time_rise", "dead_time_fall", "clamp_drop", "bangbang_hysteresis",
-                                  "bangbang_hold_off", "bangbang_hold_lift", "derivative_reference"};
+                                  "bangbang_hold_off", "bangbang_hold_lift", "derivative_reference",
+                                  "ota_overrange_low", "ota_overrange_high", "comparator_hysteresis"};
     for (const char* name : not_negative)
         if (p[name] < 0) fail(std::string(name) + " must not be negative");
     if (!(p["ramp_high"] > p["ramp_low"])) fail("ramp_high must lie above ramp_low");
-    if (!(p["control_high"] > p["control_low"])) fail("control_high must lie above control_low");
+    if (!(p["control_high"] - p["control_low"] > p["control_knee_low"] + p["control_knee_high"]))
+        fail("control_high must lie above control_low by more than both knees");
+    // The reset's times follow the clock edge within half a period, in order.
+    if (!(p["reset_fall_start"] + p["reset_fall"] <= p["reset_end"] && std::fabs(p["ramp_peak_at"]) < PERIOD / 2
+          && std::fabs(p["reset_fall_start"]) < PERIOD / 2 && p["reset_end"] < PERIOD / 2))
+        fail("the ramp's times must follow reset_fall_start + reset_fall <= reset_end, each within half a period of "
+             "the clock edge");
+    if (!(p["comparator_hysteresis"] / 2 < p["preamp_limit"]))
+        fail("half of comparator_hysteresis must lie below preamp_limit, or the comparator never switches");
     // Edges are handed on between blocks one step late, so every delay must span a few steps.
     const double shortest = 4 * STEP;
-    // The comparator's preamp takes 1.6 ns and half its hysteresis of the ramp's slope out of comparator_delay.
-    double slope = (p["ramp_high"] - p["ramp_low"]) / (PERIOD - 0.25e-9 - 1.69e-9);
-    if (p["comparator_delay"] - 1.6e-9 - 16.4e-3 / (2 * slope) < shortest)
-        fail("comparator_delay must exceed the preamp's lag behind the ramp by at least 100 ps");
+    if (p["trigger_delay_rise"] < shortest || p["trigger_delay_fall"] < shortest)
+        fail("trigger_delay_rise and trigger_delay_fall must be at least 100 ps");
     if (p["bangbang_delay"] < shortest) fail("bangbang_delay must be at least 100 ps");
     if (p["driver_delay_rise"] - p["dead_time_rise"] < shortest || p["driver_delay_fall"] < shortest)
         fail("the drivers must take at least 100 ps from PWM to the first switch that moves");

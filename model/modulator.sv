@@ -26,30 +26,6 @@ package tuprise_model;
   // CLK's rising edge crosses VDDA/2 at 2.25 ns, then every PERIOD (bench/step.sp).
   localparam real CLOCK_EDGE = 2.25e-9;
 
-  // The ramp's reset, after CLK crosses VDDA/2, from the ramp deck at tt (schematic). The ramp reaches its peak
-  // 0.25 ns before that crossing and keeps its slope until the reset pulls it down in 0.3 ns, and it leaves its
-  // bottom 1.69 ns after the crossing, extrapolated from its slope.
-  localparam real RAMP_PEAK_AT = -0.25e-9;
-  localparam real RESET_FALL_START = 0.32e-9;
-  localparam real RESET_FALL = 0.3e-9;
-  localparam real RESET_END = 1.69e-9;
-
-  // PWM comparator at tt, referred to the ramp pair's input (schematic). The static trips of VC against RAMP
-  // at FF of 0.24, 0.56 and 0.88 V and RAMP of 0 to 0.6 V lie 18.5 mV below the pairs' balance, 16.4 mV apart
-  // rising and falling. The preamp's time constant and input limit fit the pulse widths, edges and the end of
-  // the pulses (at 1.7 ns) as VC falls across the narrowest pulses with FF and FD at a 0.6 V output, within
-  // 0.35 ns.
-  // How far the OTA's drive, in volts of VC, runs past each limit while its first stage saturates. They set
-  // when VC leaves its limits in the transistor step at tt (schematic): the upper one 332.0 ns against 332.5 ns,
-  // the lower one 389.2 and 950.6 ns against 386.5 and 950.6 ns.
-  localparam real OTA_OVERRANGE_LOW = 1.5;
-  localparam real OTA_OVERRANGE_HIGH = 0.2;
-
-  localparam real COMPARATOR_OFFSET = -18.5e-3;
-  localparam real HYSTERESIS = 16.4e-3;
-  localparam real PREAMP = 1.6e-9;
-  localparam real PREAMP_LIMIT = 0.18;
-
   // Netlist values at tt: rppd and cmim of circuit/compensation.sp, circuit/feedforward.sp and circuit/bangbang.sp,
   // each read from the kit's models in an operating point or a 1 MHz AC analysis. The model scales them by
   // resistor_scale and capacitor_scale.
@@ -89,18 +65,35 @@ package tuprise_model;
     return since - PERIOD * $floor(since / PERIOD);
   endfunction
 
-  function automatic real ramp_at(input real time_now, input real low, input real high);
-    real phase, slope;
+  // The ramp's shape, with its times after CLK crosses VDDA/2. It rises from the bottom at end_at, passes high at
+  // peak_at near the next edge and keeps its slope until the reset pulls it to the bottom in fall from fall_start.
+  typedef struct {
+    real low, high, peak_at, fall_start, fall, end_at, slope;
+  } ramp_t;
+
+  function automatic ramp_t ramp_shape();
+    ramp_t ramp;
+    ramp.low = corner("ramp_low");
+    ramp.high = corner("ramp_high");
+    ramp.peak_at = corner("ramp_peak_at");
+    ramp.fall_start = corner("reset_fall_start");
+    ramp.fall = corner("reset_fall");
+    ramp.end_at = corner("reset_end");
+    ramp.slope = (ramp.high - ramp.low) / (PERIOD + ramp.peak_at - ramp.end_at);
+    return ramp;
+  endfunction
+
+  function automatic real ramp_at(input real time_now, input ramp_t ramp);
+    real phase;
     phase = clock_phase(time_now);
-    slope = (high - low) / (PERIOD + RAMP_PEAK_AT - RESET_END);
-    if (phase < RESET_FALL_START)
-      return high + slope * (phase - RAMP_PEAK_AT);
-    if (phase < RESET_FALL_START + RESET_FALL)
-      return low + (high + slope * (RESET_FALL_START - RAMP_PEAK_AT) - low)
-                   * (1 - (phase - RESET_FALL_START) / RESET_FALL);
-    if (phase < RESET_END)
-      return low;
-    return low + slope * (phase - RESET_END);
+    if (phase < ramp.fall_start)
+      return ramp.high + ramp.slope * (phase - ramp.peak_at);
+    if (phase < ramp.fall_start + ramp.fall)
+      return ramp.low + (ramp.high + ramp.slope * (ramp.fall_start - ramp.peak_at) - ramp.low)
+                        * (1 - (phase - ramp.fall_start) / ramp.fall);
+    if (phase < ramp.end_at)
+      return ramp.low;
+    return ramp.low + ramp.slope * (phase - ramp.end_at);
   endfunction
 
   // Linear crossing time within the last step, from the values at its start and end.
@@ -108,7 +101,7 @@ package tuprise_model;
     return time_now - STEP + STEP * (level - was) / (is - was);
   endfunction
 
-  localparam int NETWORK_STATES = 10;
+  localparam int NETWORK_STATES = 9;
   typedef real network_vector_t[NETWORK_STATES];
   typedef real network_matrix_t[NETWORK_STATES][NETWORK_STATES];
 
@@ -216,14 +209,15 @@ package tuprise_model;
 endpackage
 
 
-// Balanced type-III networks around the OTA, the envelope feedforward and the output's high-pass
+// Balanced type-III networks around the OTA, the envelope feedforward and the output's high-pass. VC, the OTA's
+// output, is held over each step.
 module control_network import tuprise_model::*; (
   input  logic clock,
   input  logic reset,
   input  real  fb,
   input  real  env,
+  input  real  control,
   input  real  settled_control,
-  output real  control,
   output real  feedforward,
   output real  derivative,
   output real  env_load,
@@ -231,16 +225,14 @@ module control_network import tuprise_model::*; (
   output real  inn,
   output real  inp
 );
-  real r1, r2, r3, c1, c2, c3, top, bottom, lead, rd, cd, cf, rref, cref, bias, gain, pole;
-  real slew, low, high, reference;
+  real r1, r2, r3, c1, c2, c3, top, bottom, lead, rd, cd, cf, rref, cref, bias, reference;
 
-  // States: on the FB side the voltages across C1, C2 and C3 and VC; on the envelope side C1's node, INP and
-  // the voltage across C3; the feedforward node's and FD's charges less their inputs' share; REFERENCE.
-  localparam int C1F = 0, C2F = 1, C3F = 2, VC = 3, C1E = 4, INP = 5, C3E = 6, FF_CHARGE = 7, FD_CHARGE = 8,
-                 REFERENCE = 9;
+  // States: on the FB side the voltages across C1, C2 and C3; on the envelope side C1's node, INP and the voltage
+  // across C3; the feedforward node's and FD's charges less their inputs' share; REFERENCE.
+  localparam int C1F = 0, C2F = 1, C3F = 2, C1E = 3, INP = 4, C3E = 5, FF_CHARGE = 6, FD_CHARGE = 7, REFERENCE = 8;
   network_vector_t state;
   network_matrix_t backward;
-  real previous_fb, previous_env, drive;
+  real previous_fb, previous_env;
 
   function automatic real ff_of(input network_vector_t x, input real env_now);
     return (x[FF_CHARGE] + lead * env_now) / (lead + WIRE_FF);
@@ -250,18 +242,18 @@ module control_network import tuprise_model::*; (
     return (x[FD_CHARGE] + cd * fb_now) / (cd + cf + WIRE_FD);
   endfunction
 
-  function automatic network_vector_t slope(input network_vector_t x, input real fb_now, input real env_now);
+  function automatic network_vector_t slope(input network_vector_t x, input real fb_now, input real env_now,
+                                            input real vc);
     network_vector_t dx;
     real inverting, i1, i2, i3, ib, j1, j2, j3, jb, ff, fd;
-    inverting = x[VC] + x[C2F];
+    inverting = vc + x[C2F];
     i1 = (fb_now - inverting) / r1;
-    i2 = (inverting - x[VC] - x[C1F]) / r2;
+    i2 = (inverting - vc - x[C1F]) / r2;
     i3 = (fb_now - inverting - x[C3F]) / r3;
     ib = inverting / r1;
     dx[C1F] = i2 / c1;
     dx[C2F] = (i1 + i3 - ib - i2) / c2;
     dx[C3F] = i3 / c3;
-    dx[VC] = pole * (gain * (x[INP] - inverting) - x[VC]);
     j1 = (env_now - x[INP]) / r1;
     j2 = (x[INP] - x[C1E]) / r2;
     j3 = (env_now - x[INP] - x[C3E]) / r3;
@@ -299,20 +291,15 @@ module control_network import tuprise_model::*; (
     cref = REFERENCE_C * capacitor_scale;
     reference = corner("derivative_reference");
     bias = reference / (rd + rref);
-    gain = corner("ota_gain");
-    pole = 2 * PI * corner("ota_unity") / gain;
-    slew = corner("ota_slew");
-    low = corner("control_low");
-    high = corner("control_high");
 
     // The trapezoidal step solves with I - STEP A / 2, whose inverse is kept.
     for (int i = 0; i < NETWORK_STATES; i++) zero[i] = 0.0;
-    constant = slope(zero, 0.0, 0.0);
+    constant = slope(zero, 0.0, 0.0, 0.0);
     for (int j = 0; j < NETWORK_STATES; j++) begin
       network_vector_t unit;
       unit = zero;
       unit[j] = 1.0;
-      column = slope(unit, 0.0, 0.0);
+      column = slope(unit, 0.0, 0.0, 0.0);
       for (int i = 0; i < NETWORK_STATES; i++)
         implicit[i][j] = (i == j ? 1.0 : 0.0) - STEP / 2 * (column[i] - constant[i]);
     end
@@ -328,8 +315,6 @@ module control_network import tuprise_model::*; (
       state[C1F] <= half - settled_control;
       state[C2F] <= half - settled_control;
       state[C3F] <= env - half;
-      state[VC] <= settled_control;
-      drive <= settled_control;
       state[C1E] <= half;
       state[INP] <= half;
       state[C3E] <= env - half;
@@ -340,10 +325,9 @@ module control_network import tuprise_model::*; (
       previous_env <= env;
     end else begin
       network_vector_t at_start, at_end, zero, driven, stepped;
-      real drive_next;
       for (int i = 0; i < NETWORK_STATES; i++) zero[i] = 0.0;
-      at_start = slope(state, previous_fb, previous_env);
-      at_end = slope(zero, fb, env);
+      at_start = slope(state, previous_fb, previous_env, control);
+      at_end = slope(zero, fb, env, control);
       for (int i = 0; i < NETWORK_STATES; i++)
         driven[i] = state[i] + STEP / 2 * (at_start[i] + at_end[i]);
       for (int i = 0; i < NETWORK_STATES; i++) begin
@@ -351,13 +335,7 @@ module control_network import tuprise_model::*; (
         for (int j = 0; j < NETWORK_STATES; j++)
           stepped[i] = stepped[i] + backward[i][j] * driven[j];
       end
-      // The OTA's slew and output limits act on VC after the linear step. Past a limit the OTA's drive keeps
-      // slewing until its first stage saturates, and VC leaves the limit only once the drive is back.
-      drive_next = clip(drive + clip(stepped[VC] - state[VC], -slew * STEP, slew * STEP),
-                        low - OTA_OVERRANGE_LOW, high + OTA_OVERRANGE_HIGH);
-      stepped[VC] = clip(drive_next, low, high);
       state <= stepped;
-      drive <= drive_next;
       previous_fb <= fb;
       previous_env <= env;
     end
@@ -366,9 +344,8 @@ module control_network import tuprise_model::*; (
   // Pin currents. What the envelope pushes into the feedforward divider leaves through its lower resistor, its
   // 10 fF wire load aside. FB's share through CD is left out: it drops microvolts across FB's 0.1 ohm.
   always_comb begin
-    inn = state[VC] + state[C2F];
+    inn = control + state[C2F];
     inp = state[INP];
-    control = state[VC];
     feedforward = ff_of(state, previous_env);
     derivative = fd_of(state, previous_fb);
     env_load = (previous_env - state[INP]) / r1 + (previous_env - state[INP] - state[C3E]) / r3
@@ -379,13 +356,75 @@ module control_network import tuprise_model::*; (
 endmodule
 
 
+// The OTA: a first stage of one pole with its DC gain and gain-bandwidth product, then the Miller zero and the
+// output pole, then the output stage's limits.
+//
+// The first stage slews at most ota_slew, and past a limit it runs on by at most the over-range before it
+// saturates, so VC leaves a limit only once the first stage is back. Within a knee of each limit the output stage
+// compresses, as its device leaves saturation, so VC approaches the limit and leaves it along an exponential.
+module ota import tuprise_model::*; (
+  input  logic clock,
+  input  logic reset,
+  input  real  inp,
+  input  real  inn,
+  input  real  settled_control,
+  output real  control
+);
+  real gain, first_decay, output_decay, lead, slew, low, high, floor, ceiling, knee_low, knee_high;
+  real first, lagged;
+
+  // the output stage's compression near its limits
+  function automatic real output_stage(input real drive);
+    if (drive < low + knee_low)
+      return low + knee_low * $exp((drive - low - knee_low) / knee_low);
+    if (drive > high - knee_high)
+      return high - knee_high * $exp((high - knee_high - drive) / knee_high);
+    return drive;
+  endfunction
+
+  initial begin
+    gain = corner("ota_gain");
+    first_decay = $exp(-2 * PI * corner("ota_unity") / gain * STEP);
+    output_decay = $exp(-2 * PI * corner("ota_pole") * STEP);
+    lead = corner("ota_pole") / corner("ota_zero");
+    slew = corner("ota_slew");
+    low = corner("control_low");
+    high = corner("control_high");
+    floor = low - corner("ota_overrange_low");
+    ceiling = high + corner("ota_overrange_high");
+    knee_low = corner("control_knee_low");
+    knee_high = corner("control_knee_high");
+  end
+
+  // The zero and the output pole act as lagged + lead (first - lagged), where lagged follows first through the
+  // output pole.
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      first <= settled_control;
+      lagged <= settled_control;
+    end else begin
+      real first_next, lagged_next;
+      first_next = gain * (inp - inn) + (first - gain * (inp - inn)) * first_decay;
+      first_next = clip(first + clip(first_next - first, -slew * STEP, slew * STEP), floor, ceiling);
+      lagged_next = first_next + (lagged - first_next) * output_decay;
+      first <= first_next;
+      lagged <= lagged_next;
+    end
+  end
+
+  assign control = output_stage(lagged + lead * (first - lagged));
+
+endmodule
+
+
 // PWM comparator: the ramp pair VC against RAMP and the feedforward pair FF against FD
 //
-// Both pairs sum into a preamp of one pole, which a Schmitt trigger follows after a fixed delay. Referred to the
-// ramp pair's input, the preamp is driven by the pairs' sum less its offset, held within PREAMP_LIMIT, and the
-// trigger switches where the preamp passes half its hysteresis. The fixed delay is what comparator_delay leaves
-// once the preamp's lag behind the ramp is taken out, so the comparator crosses the ramp as the block does.
-// Narrow pulses then shrink and vanish at low duty as on transistors, where an ideal comparator would pass them.
+// Both pairs sum into a preamp of one pole, which a Schmitt trigger follows after a fixed delay for each direction.
+// Referred to the ramp pair's input, the preamp is driven by the pairs' sum less its offset, and the trigger
+// switches where the preamp passes half its hysteresis. The ramp pair saturates beyond preamp_limit, while the
+// degenerated feedforward pair stays linear over the envelope's whole range. Narrow pulses then shrink and
+// vanish at low duty as on transistors, where an ideal comparator would pass them, and PWM rises sooner after the
+// reset as the threshold rises, since the preamp starts from a smaller drive and swings to a larger one.
 module pwm_comparator import tuprise_model::*; (
   input  logic clock,
   input  logic reset,
@@ -397,25 +436,28 @@ module pwm_comparator import tuprise_model::*; (
   output real  pwm_edge_at,
   output logic pwm_edge_level
 );
-  real ramp_low, ramp_high, pair_ratio, delay, decay;
+  ramp_t ramp;
+  real pair_ratio, offset, hysteresis, preamp_time, limit, delay_rise, delay_fall, decay;
   real previous_drive, preamp;
   logic decision;
   edges_t pending;
 
   initial begin
-    real slope;
-    ramp_low = corner("ramp_low");
-    ramp_high = corner("ramp_high");
+    ramp = ramp_shape();
     pair_ratio = corner("pair_ratio");
-    slope = (ramp_high - ramp_low) / (PERIOD + RAMP_PEAK_AT - RESET_END);
-    delay = corner("comparator_delay") - PREAMP - HYSTERESIS / (2 * slope);
-    decay = $exp(-STEP / PREAMP);
+    offset = corner("comparator_offset");
+    hysteresis = corner("comparator_hysteresis");
+    preamp_time = corner("preamp_time");
+    limit = corner("preamp_limit");
+    delay_rise = corner("trigger_delay_rise");
+    delay_fall = corner("trigger_delay_fall");
+    decay = $exp(-STEP / preamp_time);
   end
 
   always_ff @(posedge clock) begin
     if (reset) begin
-      previous_drive <= -PREAMP_LIMIT;
-      preamp <= -PREAMP_LIMIT;
+      previous_drive <= -limit;
+      preamp <= -limit;
       decision <= 1'b0;
       pending <= no_edges(1'b0);
       pwm_edge <= 1'b0;
@@ -424,14 +466,15 @@ module pwm_comparator import tuprise_model::*; (
     end else begin
       real drive, next, threshold;
       edges_t queue;
-      drive = clip(control - ramp_at(time_now, ramp_low, ramp_high) + pair_ratio * (feedforward - derivative)
-                   - COMPARATOR_OFFSET, -PREAMP_LIMIT, PREAMP_LIMIT);
+      drive = clip(control - ramp_at(time_now, ramp), -limit, limit) + pair_ratio * (feedforward - derivative)
+              - offset;
       // exact for a drive that moves linearly over the step
-      next = drive + (preamp - previous_drive) * decay - (drive - previous_drive) * PREAMP / STEP * (1 - decay);
+      next = drive + (preamp - previous_drive) * decay - (drive - previous_drive) * preamp_time / STEP * (1 - decay);
       queue = pending;
-      threshold = decision ? -HYSTERESIS / 2 : HYSTERESIS / 2;
+      threshold = decision ? -hysteresis / 2 : hysteresis / 2;
       if (decision ? next < threshold : next > threshold) begin
-        queue = push_edge(queue, crossing(time_now, preamp, next, threshold) + delay, !decision);
+        queue = push_edge(queue, crossing(time_now, preamp, next, threshold) + (decision ? delay_fall : delay_rise),
+                          !decision);
         decision <= !decision;
       end
       // one edge a step leaves, once due
@@ -732,10 +775,11 @@ module modulator import tuprise_model::*; (
     dead = (corner("dead_time_rise") + corner("dead_time_fall")) / PERIOD;
     duty = (level + current * (INDUCTOR_SERIES + PIN) + (1 - dead) * current * low + dead * corner("clamp_drop"))
            / (corner("supply") - current * high + current * low);
-    rise = RESET_FALL_START + RESET_FALL / 2 + corner("comparator_delay") / 2;
+    rise = corner("reset_fall_start") + corner("reset_fall") / 2 + corner("preamp_time")
+           + corner("trigger_delay_rise");
     fall_crossing = rise + duty * PERIOD + corner("driver_delay_rise") - corner("driver_delay_fall")
-                    - corner("comparator_delay");
-    ramp = ramp_at(CLOCK_EDGE + fall_crossing, corner("ramp_low"), corner("ramp_high"));
+                    - corner("preamp_time") - corner("trigger_delay_fall");
+    ramp = ramp_at(CLOCK_EDGE + fall_crossing, ramp_shape());
     ff = level * DIVIDER_BOTTOM / (DIVIDER_TOP + DIVIDER_BOTTOM);
     return clip(ramp - corner("pair_ratio") * (ff - corner("derivative_reference")),
                 corner("control_low"), corner("control_high"));
@@ -755,8 +799,10 @@ module modulator import tuprise_model::*; (
   end
 
   control_network network (
-    .clock, .reset, .fb, .env(env_pin), .settled_control, .control, .feedforward, .derivative, .env_load,
+    .clock, .reset, .fb, .env(env_pin), .control, .settled_control, .feedforward, .derivative, .env_load,
     .fb_load, .inn, .inp);
+
+  ota amplifier (.clock, .reset, .inp, .inn, .settled_control, .control);
 
   pwm_comparator comparator (
     .clock, .reset, .time_now, .control, .feedforward, .derivative, .pwm_edge, .pwm_edge_at, .pwm_edge_level);

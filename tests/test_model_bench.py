@@ -140,29 +140,102 @@ def test_envelope_check():
                                    model_bench.step_envelope, "step")
 
 
-def test_comparator_ratio_and_delays():
-    # The PWM edge comes 1.2 ns after the rising ramp crosses VC + 0.55 (FF - FD), and 0.8 ns after the reset does.
-    ratio, delay, reset_delay, control, reference, top = 0.55, 1.2e-9, 0.8e-9, 0.3, 0.57, 0.756
-    time = np.arange(0, 62e-9 + 1e-13, 0.01e-9)
-    edges = [0, 20e-9, 40e-9, 60e-9]
+# The comparator deck's stimulus: the typical ramp from 0 to 0.7333 V with clock edges every 20 ns, VC at 0.30 V
+# and FF stepping through five levels, then VC at two levels with FF at 0.56 V, each set 1.5 ns before its edge.
+COMPARATOR_LEVELS = [(0.30, 0.58), (0.30, 0.30), (0.30, 0.44), (0.30, 0.58), (0.30, 0.72), (0.30, 0.86), (0.17, 0.56),
+                     (0.44, 0.56)]
+
+
+def comparator_stimulus(time):
+    top = 0.7333 * 18.63 / 18.06
     points = [(0, 0), (1.69e-9, 0)]
-    for edge in edges[1:]:
+    for edge in np.arange(1, 9) * 20e-9:
         points += [(edge + 0.32e-9, top), (edge + 0.62e-9, 0), (edge + 1.69e-9, 0)]
     ramp = np.interp(time, *zip(*points))
-    feedforward = np.where(time < 38.5e-9, 0.24, 0.88)
-    threshold = control + ratio * (feedforward - reference)
-    start = np.floor(time / 20e-9) * 20e-9
-    slope = top / 18.63e-9
-    crossed = start + 1.69e-9 + threshold / slope
-    fallen = start + 0.32e-9 + (1 - threshold / top) * 0.3e-9
-    pwm = np.where((time >= fallen + reset_delay) & (time < crossed + delay), 3.3, 0.0)
-    found = model_bench.comparator(plot({"time": time, "v(ramp)": ramp, "v(pwm)": pwm, "v(vc)": control + 0 * time,
-                                         "v(ff)": feedforward, "v(fd)": reference + 0 * time,
-                                         "v(vdda)": 3.3 + 0 * time}))
-    assert found["pair_ratio"] == pytest.approx(ratio, rel=2e-3)
-    assert found["comparator_delay"] == pytest.approx(delay, abs=0.02e-9)
-    assert found["comparator_delay_reset"] == pytest.approx(reset_delay, abs=0.02e-9)
-    assert found["derivative_reference"] == pytest.approx(reference)
+    index = np.clip(np.floor((time + 1.5e-9) / 20e-9).astype(int), 0, len(COMPARATOR_LEVELS) - 1)
+    control = np.array([COMPARATOR_LEVELS[i][0] for i in index])
+    feedforward = np.array([COMPARATOR_LEVELS[i][1] for i in index])
+    return ramp, control, feedforward
+
+
+def comparator_pwm(time, ramp, control, feedforward, derivative, known):
+    """PWM from the model's comparator, stepped by Euler at 1 ps, with its edges delayed by direction."""
+    step = 1e-12
+    fine = np.arange(time[0], time[-1], step)
+    drive = (np.clip(np.interp(fine, time, control - ramp), -known["preamp_limit"], known["preamp_limit"])
+             + known["pair_ratio"] * (np.interp(fine, time, feedforward) - derivative) - known["comparator_offset"])
+    preamp, high, edges = drive[0], drive[0] > 0, []
+    for moment, value in zip(fine, drive):
+        preamp += (value - preamp) * step / known["preamp_time"]
+        if (preamp < -known["comparator_hysteresis"] / 2) if high else (preamp > known["comparator_hysteresis"] / 2):
+            high = not high
+            edges.append(moment + known["trigger_delay_rise" if high else "trigger_delay_fall"])
+    count = np.searchsorted(np.array(edges), time, side="right")
+    return np.where((count % 2 == 1) != (drive[0] > 0), 3.3, 0.0)
+
+
+KNOWN_COMPARATOR = {"pair_ratio": 0.55, "comparator_offset": -0.018, "comparator_hysteresis": 0.013,
+                    "preamp_time": 0.9e-9, "preamp_limit": 0.6, "trigger_delay_rise": 0.6e-9,
+                    "trigger_delay_fall": 1.5e-9}
+
+
+def comparator_decks(known):
+    time = np.arange(0, 160e-9 + 1e-13, 5e-12)
+    ramp, control, feedforward = comparator_stimulus(time)
+    reference = 0.5707
+    pwm = comparator_pwm(time, ramp, control, feedforward, reference, known)
+    dynamic = plot({"time": time, "v(ramp)": ramp, "v(pwm)": pwm, "v(vc)": control, "v(ff)": feedforward,
+                    "v(fd)": reference + 0 * time, "v(vdda)": 3.3 + 0 * time})
+    # The slow sweep's trips, each reached a lag of the preamp's time constant and the trigger's delay later.
+    slow = np.arange(0, 2020e-9 + 1e-12, 0.5e-9)
+    sweep = np.interp(slow, [0, 20e-9, 1020e-9, 2020e-9], [0.24, 0.24, 0.34, 0.24])
+    middle = 0.3 - known["pair_ratio"] * (0.56 - reference) + known["comparator_offset"]
+    up = np.interp(middle + known["comparator_hysteresis"] / 2, sweep[slow <= 1020e-9], slow[slow <= 1020e-9])
+    down = np.interp(middle - known["comparator_hysteresis"] / 2, sweep[slow >= 1020e-9][::-1],
+                     slow[slow >= 1020e-9][::-1])
+    on = (slow >= up + known["preamp_time"] + known["trigger_delay_rise"]) & (
+        slow < down + known["preamp_time"] + known["trigger_delay_fall"])
+    static = plot({"time": slow, "v(pwm)": np.where(on, 3.3, 0.0), "v(vc)": sweep, "v(ff)": 0.56 + 0 * slow,
+                   "v(fd)": reference + 0 * slow, "v(vdda)": 3.3 + 0 * slow})
+    return dynamic, static
+
+
+def test_comparator_parameters_from_both_decks():
+    dynamic, static = comparator_decks(KNOWN_COMPARATOR)
+    found, printed = model_bench.comparator(dynamic, static, {"periods": 7, "ratio_periods": 5},
+                                            {"ramp_level": 0.3})
+    assert found["pair_ratio"] == pytest.approx(0.55, rel=5e-3)
+    assert found["derivative_reference"] == pytest.approx(0.5707)
+    assert found["comparator_offset"] == pytest.approx(-0.018, abs=0.3e-3)
+    assert found["comparator_hysteresis"] == pytest.approx(0.013, abs=0.5e-3)
+    assert found["preamp_time"] == pytest.approx(0.9e-9, rel=0.1)
+    assert found["preamp_limit"] == pytest.approx(0.6, rel=0.15)
+    assert found["trigger_delay_rise"] == pytest.approx(0.6e-9, abs=0.05e-9)
+    assert found["trigger_delay_fall"] == pytest.approx(1.5e-9, abs=0.05e-9)
+    assert printed["comparator_fit"] < 0.02e-9
+    # The ramp's crossing of the threshold is 0.9 ns of lag, 1.5 ns of trigger and half the hysteresis at the ramp's
+    # 41 mV/ns before PWM falls.
+    assert printed["comparator_delay"] == pytest.approx(0.9e-9 + 1.5e-9 + 0.0065 / 0.0406e9, abs=0.05e-9)
+
+
+def test_comparator_rise_and_fall_delays_not_swapped():
+    known = KNOWN_COMPARATOR | {"trigger_delay_rise": 1.4e-9, "trigger_delay_fall": 0.5e-9}
+    dynamic, static = comparator_decks(known)
+    found, _ = model_bench.comparator(dynamic, static, {"periods": 7, "ratio_periods": 5}, {"ramp_level": 0.3})
+    assert found["trigger_delay_rise"] == pytest.approx(1.4e-9, abs=0.05e-9)
+    assert found["trigger_delay_fall"] == pytest.approx(0.5e-9, abs=0.05e-9)
+
+
+def test_comparator_refuses_a_missing_edge_or_a_dead_sweep():
+    dynamic, static = comparator_decks(KNOWN_COMPARATOR)
+    pwm = dynamic["v(pwm)"].real.copy()
+    pwm[(dynamic.time > 60e-9) & (dynamic.time < 80e-9)] = 0.0
+    broken = plot({name: (pwm if name == "v(pwm)" else dynamic[name].real) for name in dynamic.variables})
+    with pytest.raises(model_bench.BenchError, match="period from 60"):
+        model_bench.comparator(broken, static, {"periods": 7, "ratio_periods": 5}, {"ramp_level": 0.3})
+    dead = plot({name: (0 * static.time if name == "v(pwm)" else static[name].real) for name in static.variables})
+    with pytest.raises(model_bench.BenchError, match="never switched"):
+        model_bench.comparator(dynamic, dead, {"periods": 7, "ratio_periods": 5}, {"ramp_level": 0.3})
 
 
 def test_bang_bang_trip_sequence():
@@ -227,3 +300,131 @@ def test_devices_scales_and_clamp():
     assert found["resistor_scale"] == pytest.approx(97.0e3 / model_bench.RESISTOR_AT_TT)
     assert found["capacitor_scale"] == pytest.approx(3.9e-12 / model_bench.CAPACITOR_AT_TT)
     assert found["clamp_drop"] == pytest.approx(0.34)
+
+
+def test_ota_response_fit():
+    frequency = np.geomspace(1, 1e9, 91)
+    s = 2j * math.pi * frequency
+    gain, unity, zero, pole = 5000.0, 150e6, 50e6, 600e6
+    response = gain * (1 + s / (2 * math.pi * zero)) / ((1 + s * gain / (2 * math.pi * unity))
+                                                        * (1 + s / (2 * math.pi * pole)))
+    found = model_bench.ota_response(frequency, response, gain)
+    assert found["ota_unity"] == pytest.approx(unity, rel=1e-3)
+    assert found["ota_zero"] == pytest.approx(zero, rel=1e-3)
+    assert found["ota_pole"] == pytest.approx(pole, rel=1e-3)
+    with pytest.raises(model_bench.BenchError, match="too few points"):
+        model_bench.ota_response(frequency[:40], response[:40], gain)
+    with pytest.raises(model_bench.BenchError, match="departs"):
+        model_bench.ota_response(frequency, response * np.exp(1j * frequency / 2e8), gain)
+
+
+RECOVERY = {"error_small": 10e-3, "error_large": 20e-3, "low_small": 100e-9, "high_small": 450e-9,
+            "low_large": 800e-9, "high_large": 1150e-9, "recovery_stop": 1400e-9}
+
+
+def recovery_run(known, offset=1e-3):
+    """VC of the model's OTA through the recovery deck's inputs, stepped as the model steps it."""
+    step = 25e-12
+    time = np.arange(0, RECOVERY["recovery_stop"], step)
+    edges = [0, RECOVERY["low_small"], RECOVERY["high_small"] - 100e-9, RECOVERY["high_small"],
+             RECOVERY["low_large"] - 100e-9, RECOVERY["low_large"], RECOVERY["high_large"] - 100e-9,
+             RECOVERY["high_large"], math.inf]
+    levels = [-0.1, 0.01, 0.1, -0.01, -0.1, 0.02, 0.1, -0.02]
+    error = np.array([levels[np.searchsorted(edges, moment, side="right") - 1] for moment in time]) - offset
+    gain, low, high = 5000.0, 0.02, 1.0
+    first_decay = math.exp(-2 * math.pi * known["ota_unity"] / gain * step)
+    output_decay = math.exp(-2 * math.pi * known["ota_pole"] * step)
+    lead = known["ota_pole"] / known["ota_zero"]
+    first = lagged = low
+    control = np.empty_like(time)
+    for index, value in enumerate(error):
+        first = gain * value + (first - gain * value) * first_decay
+        first = min(max(first, low - known["ota_overrange_low"]), high + known["ota_overrange_high"])
+        lagged = first + (lagged - first) * output_decay
+        drive = lagged + lead * (first - lagged)
+        if drive < low + known["control_knee_low"]:
+            drive = low + known["control_knee_low"] * math.exp((drive - low) / known["control_knee_low"] - 1)
+        elif drive > high - known["control_knee_high"]:
+            drive = high - known["control_knee_high"] * math.exp((high - drive) / known["control_knee_high"] - 1)
+        control[index] = drive
+    return plot({"time": time, "v(vc_alone)": control})
+
+
+def test_ota_recovery_gives_over_range_and_knee_of_each_limit():
+    known = {"ota_unity": 180e6, "ota_zero": 60e6, "ota_pole": 500e6, "ota_overrange_low": 1.2,
+             "ota_overrange_high": 0.6, "control_knee_low": 0.2, "control_knee_high": 0.12}
+    found = model_bench.ota_recovery(recovery_run(known), RECOVERY, known)
+    assert found["ota_overrange_low"] == pytest.approx(1.2, rel=0.05)
+    assert found["ota_overrange_high"] == pytest.approx(0.6, rel=0.05)
+    assert found["control_knee_low"] == pytest.approx(0.2, rel=0.1)
+    assert found["control_knee_high"] == pytest.approx(0.12, rel=0.1)
+
+
+def test_ota_recovery_refuses_a_limit_never_left():
+    known = {"ota_unity": 180e6, "ota_zero": 60e6, "ota_pole": 500e6, "ota_overrange_low": 1.2,
+             "ota_overrange_high": 0.6, "control_knee_low": 0.2, "control_knee_high": 0.12}
+    run = recovery_run(known)
+    stuck = np.where(run.time > RECOVERY["low_small"], 0.02, run["v(vc_alone)"].real)
+    with pytest.raises(model_bench.BenchError, match="OTA recovery deck"):
+        model_bench.ota_recovery(plot({"time": run.time, "v(vc_alone)": stuck}), RECOVERY, known)
+
+
+def test_ramp_timing_against_the_clock():
+    # the model's ramp shape, with CLK crossing half of VDDA at 2.25 ns and every 20 ns
+    low, slope, end, fall_start, fall = -0.01, 0.04e9, 1.6e-9, 0.3e-9, 0.5e-9
+    time = np.arange(0, 225e-9, 0.01e-9)
+    phase = (time - 2.25e-9) % 20e-9
+    rising = low + slope * (phase - end)
+    top = low + slope * (20e-9 + fall_start - end)
+    falling = low + (top - low) * (1 - (phase - fall_start) / fall)
+    ramp = np.where(phase < fall_start, low + slope * (phase + 20e-9 - end),
+                    np.where(phase < fall_start + fall, falling, np.where(phase < end, low, rising)))
+    clock = np.where(((time - 2.25e-9) % 20e-9) < 10e-9, 3.3, 0.0)
+    found = model_bench.ramp(plot({"time": time, "v(ramp)": ramp, "v(clk)": clock, "v(vdda)": 3.3 + 0 * time}),
+                             {"first_edge": 142e-9, "periods": 4})
+    assert found["ramp_low"] == pytest.approx(low, abs=1e-4)
+    assert found["reset_end"] == pytest.approx(end, abs=0.02e-9)
+    assert found["reset_fall_start"] == pytest.approx(fall_start, abs=0.02e-9)
+    assert found["reset_fall"] == pytest.approx(fall, abs=0.02e-9)
+    assert found["ramp_peak_at"] == pytest.approx(fall_start, abs=0.02e-9)
+    assert found["ramp_high"] == pytest.approx(top, abs=1e-3)
+    with pytest.raises(model_bench.BenchError, match="clock edges"):
+        model_bench.ramp(plot({"time": time, "v(ramp)": ramp, "v(clk)": 0 * time, "v(vdda)": 3.3 + 0 * time}),
+                         {"first_edge": 142e-9, "periods": 4})
+
+
+def assisted_step(extra, plateau_level):
+    """The 0.6 to 2.2 V step's output with a triangle ripple of 20 mV that a period's average removes: 0.6 V, then
+    a rise of 20 ns, extra above 2.2 V from 40 to 140 ns after the step, and plateau_level from 270 ns."""
+    at = model_bench.STEP_AT
+    time = np.arange(0, model_bench.STEP_STOP + 1e-12, 0.05e-9)
+    level = np.interp(time - at, [0, 20e-9, 30e-9, 40e-9, 140e-9, 150e-9, 260e-9, 270e-9],
+                      [0.6, 2.2, 2.2, 2.2 + extra, 2.2 + extra, 2.2, 2.2, plateau_level])
+    phase = (time / model_bench.PERIOD) % 1.0
+    return time, level + 0.02 * (np.where(phase < 0.5, phase * 2, 2 - phase * 2) - 0.5)
+
+
+def test_overshoot_and_plateau_of_the_assisted_step():
+    time, output = assisted_step(0.16, 2.25)
+    assert model_bench.overshoot(time, output, model_bench.STEP_AT, model_bench.STEP_STOP, 0.6, 2.2) == \
+        pytest.approx(10.0, abs=0.01)
+    assert model_bench.plateau(time, output, model_bench.STEP_AT, 2.2) == pytest.approx(0.05, abs=1e-4)
+    time, output = assisted_step(-0.1, 2.17)
+    low = np.where(time > model_bench.STEP_AT + 25e-9, np.minimum(output, 2.19), output)
+    assert model_bench.overshoot(time, low, model_bench.STEP_AT, model_bench.STEP_STOP, 0.6, 2.2) == 0.0
+    assert model_bench.plateau(time, output, model_bench.STEP_AT, 2.2) == pytest.approx(-0.03, abs=1e-4)
+    with pytest.raises(model_bench.BenchError, match="not inside the run"):
+        model_bench.plateau(time[time < 0.8e-6], output[time < 0.8e-6], model_bench.STEP_AT, 2.2)
+
+
+def test_model_stability_step():
+    # A first-order rise of 40 ns to 1.9 V: averaged over 20 ns, it stays outside 5 mV until
+    # 40 ns ln(100 (exp(0.5) - 1) / 0.5) after the step, and never overshoots.
+    at, tau = model_bench.STABILITY_AT, 40e-9
+    time = np.arange(0, model_bench.STABILITY_STOP + 1e-12, 0.05e-9)
+    output = 1.4 + 0.5 * (1 - np.exp(-np.maximum(time - at, 0) / tau))
+    overshoot, settle = model_bench.stability(time, output)
+    assert settle == pytest.approx(tau * math.log(100 * (math.exp(0.5) - 1) / 0.5), abs=0.5e-9)
+    assert overshoot == pytest.approx(0, abs=1e-3)
+    with pytest.raises(model_bench.BenchError, match="stability"):
+        model_bench.stability(time, output + 0.02 * np.maximum(time - 1.7e-6, 0) / 0.3e-6)

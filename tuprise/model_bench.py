@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize, signal
 
 from . import measure, post, raw
 
@@ -26,15 +27,29 @@ PARAMETERS = [
     ("capacitor_scale", "capacitor_scale", 1),
     ("ota_gain", "ota_gain", 1),
     ("ota_unity", "ota_unity_mhz", 1e-6),
+    ("ota_zero", "ota_zero_mhz", 1e-6),
+    ("ota_pole", "ota_pole_mhz", 1e-6),
     ("ota_slew", "ota_slew_v_per_us", 1e-6),
     ("control_low", "control_low_v", 1),
     ("control_high", "control_high_v", 1),
+    ("control_knee_low", "control_knee_low_v", 1),
+    ("control_knee_high", "control_knee_high_v", 1),
+    ("ota_overrange_low", "ota_overrange_low_v", 1),
+    ("ota_overrange_high", "ota_overrange_high_v", 1),
     ("ramp_low", "ramp_low_v", 1),
     ("ramp_high", "ramp_high_v", 1),
+    ("ramp_peak_at", "ramp_peak_at_ns", 1e9),
+    ("reset_fall_start", "reset_fall_start_ns", 1e9),
+    ("reset_fall", "reset_fall_ns", 1e9),
+    ("reset_end", "reset_end_ns", 1e9),
     ("pair_ratio", "pair_ratio", 1),
     ("derivative_reference", "derivative_reference_v", 1),
-    ("comparator_delay", "comparator_delay_ns", 1e9),
-    ("comparator_delay_reset", "comparator_delay_reset_ns", 1e9),
+    ("comparator_offset", "comparator_offset_mv", 1e3),
+    ("comparator_hysteresis", "comparator_hysteresis_mv", 1e3),
+    ("preamp_time", "preamp_time_ns", 1e9),
+    ("preamp_limit", "preamp_limit_v", 1),
+    ("trigger_delay_rise", "trigger_delay_rise_ns", 1e9),
+    ("trigger_delay_fall", "trigger_delay_fall_ns", 1e9),
     ("driver_delay_rise", "driver_delay_rise_ns", 1e9),
     ("driver_delay_fall", "driver_delay_fall_ns", 1e9),
     ("dead_time_rise", "dead_time_rise_ns", 1e9),
@@ -50,13 +65,26 @@ PARAMETERS = [
     ("bangbang_hold_lift", "bangbang_hold_lift_mv", 1e3),
 ]
 
+# Block figures printed beside the parameters, which the model does not take.
+BLOCK_FIGURES = [
+    ("comparator_delay", "comparator_delay_ns", 1e9),
+    ("comparator_delay_reset", "comparator_delay_reset_ns", 1e9),
+    ("comparator_fit", "comparator_fit_ns", 1e9),
+    ("bangbang_delay_on", "bangbang_delay_on_ns", 1e9),
+    ("bangbang_delay_off", "bangbang_delay_off_ns", 1e9),
+]
+
 # The model holds the netlist's rppd and cmim at their tt values, so each scale is the device deck's resistor or
 # capacitor over its value at tt (this bench's device deck, run by signoff sim at tt).
 RESISTOR_AT_TT = 98.829e3
 CAPACITOR_AT_TT = 3.86385e-12
 
 # the model's runs
-STEP_AT, STEP_STOP, STEP_LOW, STEP_HIGH, STEP_EDGE = 0.3e-6, 0.6e-6, 0.6, 2.2, 20e-9
+STEP_AT, STEP_STOP, STEP_LOW, STEP_HIGH, STEP_EDGE = 0.3e-6, 0.9e-6, 0.6, 2.2, 20e-9
+# The assisted step's averaged error is read from 300 to 580 ns after the edge.
+PLATEAU_WINDOW = (300e-9, 580e-9)
+# the stability deck's step, BB_EN low
+STABILITY_AT, STABILITY_STOP, STABILITY_LOW, STABILITY_HIGH = 0.6e-6, 2.0e-6, 1.4, 1.9
 TWO_TONE_START, TWO_TONE_STOP = 1e-6, 3e-6
 MODEL_COLUMNS = ["time", "envelope", "output", "switch_node", "inductor_current", "bangbang_current", "control"]
 ENVELOPE_TOLERANCE = 5e-3
@@ -184,17 +212,35 @@ def devices(operating, alternating):
     }
 
 
-# The model's OTA has one pole, so its unity-gain frequency is taken as the gain-bandwidth product at the loop's
-# crossover. The Miller zero near 55 MHz flattens the gain above it and puts the gain's own crossing of 1 near
-# 430 MHz at tt, which would give the model more than twice the gain at crossover.
-GAIN_BANDWIDTH_AT = 10e6
+# The OTA's response from INP less INN to VC in its networks is fitted between these frequencies, where the Miller
+# zero and the output pole act and the fixture's injection still reads it.
+RESPONSE_FIT = (2e6, 200e6)
 
 
-def _gain_bandwidth(frequency, magnitude):
-    if not frequency[0] <= GAIN_BANDWIDTH_AT <= frequency[-1]:
-        raise BenchError(f"the OTA's AC run does not reach {GAIN_BANDWIDTH_AT / 1e6:.4g} MHz")
-    logarithm = np.interp(math.log(GAIN_BANDWIDTH_AT), np.log(frequency), np.log(magnitude))
-    return GAIN_BANDWIDTH_AT * math.exp(logarithm)
+def ota_response(frequency, response, gain):
+    """ota_unity, ota_zero and ota_pole of the model's OTA, gain (1 + s / zero) / ((1 + s gain / unity)
+    (1 + s / pole)) with s in radians a second, fitted to the response in magnitude and phase. The Miller zero near
+    60 MHz flattens the gain, so the model's gain at the loop's crossover and at the switching ripple follow the
+    block's."""
+    inside = (frequency >= RESPONSE_FIT[0]) & (frequency <= RESPONSE_FIT[1])
+    if np.count_nonzero(inside) < 6:
+        raise BenchError(f"the OTA's AC run holds too few points from {RESPONSE_FIT[0] / 1e6:.4g} to "
+                         f"{RESPONSE_FIT[1] / 1e6:.4g} MHz")
+    frequency, response = frequency[inside], response[inside]
+
+    def misfit(values):
+        unity, zero, pole = np.exp(values)
+        s = 2j * math.pi * frequency
+        ratio = np.log(gain * (1 + s / (2 * math.pi * zero))
+                       / ((1 + s * gain / (2 * math.pi * unity)) * (1 + s / (2 * math.pi * pole))) / response)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    found = optimize.least_squares(misfit, np.log([2e8, 6e7, 4e8]))
+    if np.abs(found.fun).max() > 0.2:
+        raise BenchError(f"the OTA's response departs from the model's by {np.abs(found.fun).max():.3g} in its "
+                         "logarithm")
+    unity, zero, pole = (float(value) for value in np.exp(found.x))
+    return {"ota_unity": unity, "ota_zero": zero, "ota_pole": pole}
 
 
 def _slew(time, value, initial, final, start, stop):
@@ -207,77 +253,277 @@ def _slew(time, value, initial, final, start, stop):
 
 
 def ota(limits, alternating, transient, parameters):
-    """The OTA's limits with its inputs forced apart, its gain from INP less INN to VC in the networks, and VC's
+    """The OTA's limits with its inputs forced apart, its response from INP less INN to VC in the networks, and VC's
     slew from the start to the low limit after the envelope falls and from there to the high limit after it rises."""
     low, high = (float(value) for value in sorted(vector(limits, "v(vc_alone)").real[[0, -1]]))
     frequency = vector(alternating, "frequency").real
-    gain = np.abs(vector(alternating, "v(vc)") / (vector(alternating, "v(xfixture.inp)")
-                                                   - vector(alternating, "v(xfixture.inn)")))
+    response = vector(alternating, "v(vc)") / (vector(alternating, "v(xfixture.inp)")
+                                               - vector(alternating, "v(xfixture.inn)"))
+    gain = float(abs(response[0]))
     time, control = transient.time, vector(transient, "v(vc)").real
     fall_at, rise_at = 10e-9, parameters["rise_at"]
     start = float(np.interp(fall_at, time, control))
     bottom = float(np.interp(rise_at, time, control))
     # The OTA bench takes the slower direction.
     slew = min(_slew(time, control, start, low, fall_at, rise_at), _slew(time, control, bottom, high, rise_at, time[-1]))
-    return {"ota_gain": float(gain[0]), "ota_unity": _gain_bandwidth(frequency, gain), "ota_slew": slew,
-            "control_low": low, "control_high": high}
+    return {"ota_gain": gain, "ota_slew": slew, "control_low": low, "control_high": high} | ota_response(
+        frequency, response, gain)
+
+
+# VC's line as it leaves a limit runs through these distances from the limit, beyond the output stage's knee, and
+# the knee is fitted where VC lies between the distances of KNEE_SPAN from the limit.
+DEPARTURE_NEAR, DEPARTURE_FAR = 0.3, 0.6
+KNEE_SPAN = (0.005, 0.15)
+DEPARTURE_WINDOW = 200e-9
+
+
+def ota_recovery(transient, parameters, response):
+    """How far the OTA's first stage runs past each limit, in volts of VC, and the output stage's knee at each, from
+    VC leaving the limit once INP less INN reverses to a small error.
+
+    Beyond the knee VC leaves along a line, and the line through its points 0.3 and 0.6 V from the limit, met with
+    the limit, gives the departure. The model's first stage comes back at 2 pi ota_unity times the error, and its
+    zero and pole put VC ahead of it by 1 / zero - 1 / pole (zero and pole in radians a second), so the inverse of
+    the departure plus that lead is linear in the error, and its slope gives the over-range free of the OTA's
+    offset. Within the knee the model's VC lies at limit + knee exp((line - limit - knee) / knee), which is fitted
+    to the block's VC below the line."""
+    time, control = transient.time, vector(transient, "v(vc_alone)").real
+    errors = [parameters["error_small"], parameters["error_large"]]
+    lead = 1 / (2 * math.pi * response["ota_zero"]) - 1 / (2 * math.pi * response["ota_pole"])
+    found = {}
+    try:
+        for side, direction, sign in (("low", "rise", 1), ("high", "fall", -1)):
+            inverse, curves = [], []
+            for size in ("small", "large"):
+                start = parameters[f"{side}_{size}"]
+                limit = float(np.interp(start, time, control))
+                near = measure.crossing(time, control, limit + sign * DEPARTURE_NEAR, direction, start,
+                                        start + DEPARTURE_WINDOW)
+                far = measure.crossing(time, control, limit + sign * DEPARTURE_FAR, direction, near,
+                                       start + DEPARTURE_WINDOW)
+                rate = (DEPARTURE_FAR - DEPARTURE_NEAR) / (far - near)
+                left = near - DEPARTURE_NEAR / rate
+                if left + lead <= start:
+                    raise BenchError(f"OTA recovery deck: VC left its {side} limit before the input reversed")
+                inverse.append(1 / (left + lead - start))
+                window = (time >= start) & (time <= near)
+                distance = sign * (control[window] - limit)
+                kept = (distance >= KNEE_SPAN[0]) & (distance <= KNEE_SPAN[1])
+                curves.append((rate * (time[window][kept] - left), np.log(distance[kept])))
+            slope = (inverse[1] - inverse[0]) / (errors[1] - errors[0])
+            if slope <= 0:
+                raise BenchError(f"OTA recovery deck: VC left its {side} limit no sooner at the larger error")
+            if min(len(curve[0]) for curve in curves) < 3:
+                raise BenchError(f"OTA recovery deck: too few points of VC within the {side} knee")
+            line = np.concatenate([curve[0] for curve in curves])
+            logarithm = np.concatenate([curve[1] for curve in curves])
+
+            def misfit(knee):
+                return float(np.sum((np.log(knee) + (line - knee) / knee - logarithm) ** 2))
+
+            knee = optimize.minimize_scalar(misfit, bounds=(1e-3, 0.5), method="bounded").x
+            found[f"ota_overrange_{side}"] = 2 * math.pi * response["ota_unity"] / slope
+            found[f"control_knee_{side}"] = float(knee)
+    except measure.MeasureError as error:
+        raise BenchError(f"OTA recovery deck: {error}") from None
+    return found
 
 
 BOTTOM_WINDOW = 4e-9
+# The ramp's rise is fitted with a line between these times after the clock edge, and its reset is timed between
+# 80 and 20 % of its fall, the part that the comparator's thresholds cross.
+RISE_FIT = (4e-9, 16e-9)
+FALL_HIGH, FALL_LOW = 0.8, 0.2
 
 
 def ramp(transient, parameters):
-    """The ramp's top just before each clock edge and its least value within 4 ns after it, as the ramp amplitude
-    bench reads them."""
+    """The ramp's bottom, its rise as a line, and its reset, each against CLK's crossing of VDDA/2, averaged over the
+    periods read. The line meets the bottom at reset_end and reaches ramp_high at ramp_peak_at, where the ramp is
+    highest, in the next period; reset_fall_start and reset_fall extend the fall's 80 to 20 % as a line."""
     time, value = transient.time, vector(transient, "v(ramp)").real
-    edges = parameters["first_edge"] + PERIOD * np.arange(int(parameters["periods"]))
-    tops = np.interp(edges + PERIOD, time, value)
-    bottoms = [value[(time >= edge) & (time <= edge + BOTTOM_WINDOW)].min() for edge in edges]
-    return {"ramp_low": float(np.mean(bottoms)), "ramp_high": float(tops.mean())}
-
-
-def _first_crossing(time, value, level, start, stop):
-    """The first crossing of level within the window, away from the side it starts on."""
-    side = np.interp(start, time, value) > level
-    try:
-        return measure.crossing(time, value, level, "fall" if side else "rise", start, stop)
-    except measure.MeasureError as error:
-        raise BenchError(str(error)) from None
-
-
-# The comparator deck's periods from 20 and 40 ns have FF at its low and its high level. Each begins with the ramp's
-# reset, and its PWM edge on the rising ramp is searched from 4 ns in.
-COMPARATOR_PERIODS = (20e-9, 40e-9)
-RESET_WINDOW, EDGE_SEARCH = 4e-9, 4e-9
-
-
-def comparator(transient):
-    """pair_ratio from the ramp's level at the PWM edge for two levels of FF. The delays run from the ramp's crossing
-    of VC + pair_ratio (FF - FD), rising and in the reset, to the PWM edge, so the rising one takes in the
-    comparator's offset at the ramp's slope."""
-    time = transient.time
-    ramp_value, pwm = vector(transient, "v(ramp)").real, vector(transient, "v(pwm)").real
-    feedforward, derivative = vector(transient, "v(ff)").real, vector(transient, "v(fd)").real
-    control = float(vector(transient, "v(vc)").real.mean())
     half = measure.average(time, vector(transient, "v(vdda)").real) / 2
-    reference = measure.average(time, derivative, COMPARATOR_PERIODS[0], COMPARATOR_PERIODS[-1] + PERIOD)
-    edges = [_first_crossing(time, pwm, half, start + EDGE_SEARCH, start + PERIOD) for start in COMPARATOR_PERIODS]
-    levels = np.interp(edges, time, ramp_value)
-    inputs = np.interp(edges, time, feedforward) - reference
-    if abs(inputs[1] - inputs[0]) < 0.1:
-        raise BenchError("the comparator deck's FF levels lie too close to give the pair ratio")
-    ratio = float((levels[1] - levels[0]) / (inputs[1] - inputs[0]))
-    delays, resets = [], []
+    count = int(parameters["periods"])
+    clock = [moment for moment, direction in crossings(time, vector(transient, "v(clk)").real, half)
+             if direction == "rise" and moment > parameters["first_edge"] - PERIOD / 4]
+    if len(clock) < count + 1:
+        raise BenchError(f"ramp deck: {len(clock)} clock edges after {parameters['first_edge'] * 1e9:.4g} ns, "
+                         f"where {count + 1} are read")
+    found = {name: [] for name in ("ramp_low", "ramp_high", "ramp_peak_at", "reset_fall_start", "reset_fall",
+                                   "reset_end")}
     try:
-        for start, edge, difference in zip(COMPARATOR_PERIODS, edges, inputs):
-            threshold = control + ratio * difference
-            delays.append(edge - measure.crossing(time, ramp_value, threshold, "rise", start, start + PERIOD))
-            fallen = measure.crossing(time, ramp_value, threshold, "fall", start, start + RESET_WINDOW)
-            resets.append(measure.crossing(time, pwm, half, "rise", fallen, start + RESET_WINDOW + EDGE_SEARCH) - fallen)
+        for edge, following in zip(clock[:count], clock[1:count + 1]):
+            bottom = value[(time >= edge) & (time <= edge + BOTTOM_WINDOW)].min()
+            rising = (time >= edge + RISE_FIT[0]) & (time <= edge + RISE_FIT[1])
+            slope, intercept = np.polyfit(time[rising] - edge, value[rising], 1)
+            around = (time >= following - PERIOD / 10) & (time <= following + PERIOD / 10)
+            top_at = time[around][np.argmax(value[around])]
+            top = value[around].max()
+            upper = measure.crossing(time, value, bottom + FALL_HIGH * (top - bottom), "fall", top_at)
+            lower = measure.crossing(time, value, bottom + FALL_LOW * (top - bottom), "fall", upper)
+            fall = (lower - upper) / (FALL_HIGH - FALL_LOW)
+            found["ramp_low"].append(bottom)
+            found["ramp_high"].append(intercept + slope * (top_at - edge))
+            found["ramp_peak_at"].append(top_at - following)
+            found["reset_fall_start"].append(upper - (1 - FALL_HIGH) * fall - following)
+            found["reset_fall"].append(fall)
+            found["reset_end"].append((bottom - intercept) / slope)
+    except measure.MeasureError as error:
+        raise BenchError(f"ramp deck: {error}") from None
+    return {name: float(np.mean(values)) for name, values in found.items()}
+
+
+# The preamp's replica runs on a grid of 10 ps, which times its crossings within a picosecond on the decks' inputs.
+REPLICA_STEP = 10e-12
+
+
+def preamp_edges(time, ramp_pair, feedforward_pair, preamp_time, limit, hysteresis):
+    """The edges of the model's preamp and trigger, as (time, 'rise' or 'fall'), for inputs sampled at time: the
+    ramp pair's input VC less RAMP, held within limit, plus the feedforward pair's share less the offset, through
+    one pole, switching as it passes half the hysteresis. The delays after these edges are not included."""
+    grid = np.arange(time[0], time[-1], REPLICA_STEP)
+    drive = np.clip(np.interp(grid, time, ramp_pair), -limit, limit) + np.interp(grid, time, feedforward_pair)
+    # the model's step, exact for a drive that moves linearly between grid points
+    decay = math.exp(-REPLICA_STEP / preamp_time)
+    lag = preamp_time / REPLICA_STEP * (1 - decay)
+    preamp = signal.lfilter([1 - lag, lag - decay], [1, -decay], drive - drive[0]) + drive[0]
+    edges, high = [], preamp[0] > 0
+    while True:
+        threshold = -hysteresis / 2 if high else hysteresis / 2
+        beyond = preamp < threshold if high else preamp > threshold
+        found = np.argmax(beyond)
+        if not beyond[found]:
+            return edges
+        before = found - 1
+        fraction = (threshold - preamp[before]) / (preamp[found] - preamp[before])
+        edges.append((float(grid[before] + fraction * REPLICA_STEP), "fall" if high else "rise"))
+        high = not high
+        preamp, grid = preamp[found:], grid[found:]
+
+
+# The comparator deck's periods start every 20 ns from 20 ns. Each has PWM rising within 8 ns of its start and
+# falling later in it.
+FIRST_PERIOD = 20e-9
+RISE_WITHIN = 8e-9
+# The preamp's time constant and limit are searched from these starts, and the fit must leave no edge further
+# than this from the model's.
+PREAMP_STARTS = [(time_constant, limit) for time_constant in (0.5e-9, 1e-9, 2e-9) for limit in (0.2, 0.5, 1.0)]
+FIT_TOLERANCE = 0.1e-9
+
+
+def _pwm_edges(transient, count):
+    """PWM's rising and falling edge in each of the comparator deck's periods."""
+    time = transient.time
+    half = measure.average(time, vector(transient, "v(vdda)").real) / 2
+    found = crossings(time, vector(transient, "v(pwm)").real, half)
+    rises, falls = [], []
+    for index in range(count):
+        start = FIRST_PERIOD + index * PERIOD
+        rise = [moment for moment, direction in found if direction == "rise" and start <= moment < start + RISE_WITHIN]
+        fall = [moment for moment, direction in found
+                if direction == "fall" and (rise or [start])[0] < moment < start + PERIOD]
+        if len(rise) != 1 or len(fall) != 1:
+            raise BenchError(f"comparator deck: the period from {start * 1e9:.4g} ns has {len(rise)} rising and "
+                             f"{len(fall)} falling PWM edges, where each should have one")
+        rises.append(rise[0])
+        falls.append(fall[0])
+    return np.array(rises), np.array(falls)
+
+
+def _static_trips(static, lags):
+    """VC where the comparator switches up and down in the slow sweep, taken back by the lag of each direction."""
+    time = static.time
+    half = measure.average(time, vector(static, "v(vdda)").real) / 2
+    found = crossings(time, vector(static, "v(pwm)").real, half)
+    if [direction for _, direction in found] != ["rise", "fall"]:
+        raise BenchError("comparator static deck: PWM should rise once as VC rises and fall once as it falls, and it "
+                         + (", ".join(f"{direction}s at {moment * 1e9:.4g} ns" for moment, direction in found)
+                            or "never switched"))
+    control, feedforward, derivative = (vector(static, name).real for name in ("v(vc)", "v(ff)", "v(fd)"))
+    trips = []
+    for (moment, direction) in found:
+        at = moment - lags[direction]
+        trips.append([float(np.interp(at, time, value)) for value in (control, feedforward, derivative)])
+    return trips
+
+
+def comparator(transient, static, parameters, static_parameters):
+    """The comparator's parameters. The offset and hysteresis come from the static trips; the preamp's time
+    constant and limit and the pair ratio from the edges of every period, as those with which the model's preamp,
+    run on the deck's own inputs, times every edge with one delay for each direction. The pair ratio starts from
+    the ramp's level at PWM's falling edge against FF less FD with VC held. The fit and the static trips depend on
+    each other, so both are made twice."""
+    count, ratio_count = int(parameters["periods"]), int(parameters["ratio_periods"])
+    time = transient.time
+    ramp_value, control = vector(transient, "v(ramp)").real, vector(transient, "v(vc)").real
+    feedforward, derivative = vector(transient, "v(ff)").real, vector(transient, "v(fd)").real
+    rises, falls = _pwm_edges(transient, count)
+
+    levels = np.interp(falls[:ratio_count], time, ramp_value) - np.interp(falls[:ratio_count], time, control)
+    inputs = np.interp(falls[:ratio_count], time, feedforward - derivative)
+    if np.ptp(inputs) < 0.3:
+        raise BenchError("comparator deck: FF's levels span too little to give the pair ratio")
+    ratio = float(np.polyfit(inputs, levels, 1)[0])
+    reference = measure.average(time, derivative, FIRST_PERIOD, FIRST_PERIOD + count * PERIOD)
+
+    ramp_pair = control - ramp_value
+    lags = {"rise": 0.0, "fall": 0.0}
+    for _ in range(2):
+        trips = _static_trips(static, lags)
+
+        def offset_and_hysteresis(ratio):
+            middles = [trip[0] - static_parameters["ramp_level"] + ratio * (trip[1] - trip[2]) for trip in trips]
+            return (middles[0] + middles[1]) / 2, middles[0] - middles[1]
+
+        offset, hysteresis = offset_and_hysteresis(ratio)
+        if hysteresis <= 0:
+            raise BenchError(f"comparator static deck: the trips show {hysteresis * 1e3:.4g} mV of hysteresis")
+
+        def delays(values):
+            preamp_time, limit, pair_ratio = values
+            offset, _ = offset_and_hysteresis(pair_ratio)
+            edges = preamp_edges(time, ramp_pair, pair_ratio * (feedforward - derivative) - offset, preamp_time, limit,
+                                 hysteresis)
+            found = []
+            for direction, observed in (("rise", rises), ("fall", falls)):
+                moments = np.array([moment for moment, kind in edges if kind == direction])
+                for edge in observed:
+                    earlier = moments[moments < edge]
+                    found.append(edge - earlier[-1] if len(earlier) else math.inf)
+            return np.array(found[:count]), np.array(found[count:])
+
+        def residuals(values):
+            rise, fall = delays(values)
+            if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+                return np.full(2 * count, PERIOD / 1e-9)
+            return np.concatenate([rise - rise.mean(), fall - fall.mean()]) / 1e-9
+
+        best = min((optimize.least_squares(residuals, (*start, ratio), x_scale=(1e-9, 0.1, 0.01), diff_step=1e-3,
+                                           bounds=((0.05e-9, hysteresis, 0.5 * ratio), (10e-9, 3.0, 1.5 * ratio)))
+                    for start in PREAMP_STARTS), key=lambda result: result.cost)
+        preamp_time, limit, ratio = (float(value) for value in best.x)
+        offset, hysteresis = offset_and_hysteresis(ratio)
+        rise, fall = delays(best.x)
+        lags = {"rise": preamp_time + rise.mean(), "fall": preamp_time + fall.mean()}
+    spread = float(np.abs(best.fun).max()) * 1e-9
+    if spread > FIT_TOLERANCE:
+        raise BenchError(f"comparator deck: the model's preamp leaves an edge {spread * 1e9:.3g} ns from the "
+                         f"block's, more than {FIT_TOLERANCE * 1e9:.3g} ns")
+
+    threshold = control + ratio * (feedforward - derivative) - offset
+    try:
+        ramp_delays, reset_delays = [], []
+        for index, (rise_at, fall_at) in enumerate(zip(rises, falls)):
+            start = FIRST_PERIOD + index * PERIOD
+            difference = ramp_value - threshold
+            ramp_delays.append(fall_at - measure.crossing(time, difference, 0, "rise", rise_at, fall_at))
+            reset_delays.append(rise_at - measure.crossing(time, difference, 0, "fall", start - PERIOD / 4, rise_at))
     except measure.MeasureError as error:
         raise BenchError(f"comparator deck: {error}") from None
-    return {"pair_ratio": ratio, "derivative_reference": reference, "comparator_delay": float(np.mean(delays)),
-            "comparator_delay_reset": float(np.mean(resets))}
+    return {"pair_ratio": ratio, "derivative_reference": reference, "comparator_offset": offset,
+            "comparator_hysteresis": hysteresis, "preamp_time": preamp_time, "preamp_limit": limit,
+            "trigger_delay_rise": float(rise.mean()), "trigger_delay_fall": float(fall.mean())}, {
+            "comparator_delay": float(np.mean(ramp_delays)), "comparator_delay_reset": float(np.mean(reset_delays)),
+            "comparator_fit": spread}
 
 
 def driver(transient, parameters, supply):
@@ -416,19 +662,63 @@ def bangbang(trip, transient):
     }, {"bangbang_delay_on": delay_on, "bangbang_delay_off": delay_off}
 
 
+def _averaged(time, output, stop):
+    try:
+        return measure.sliding_average(time, output, PERIOD, PERIOD, stop)
+    except measure.MeasureError as error:
+        raise BenchError(f"averaged output: {error}") from None
+
+
 def rise(time, output, at, stop, high):
     """10 to 90 % of the output averaged over each switching period, as the step deck's rise_ns."""
+    averaged_time, averaged = _averaged(time, output, stop)
     try:
-        averaged_time, averaged = measure.sliding_average(time, output, PERIOD, PERIOD, stop)
         return post._rise(None, averaged_time, averaged, at, stop, high)[0]
     except measure.MeasureError as error:
         raise BenchError(f"rise: {error}") from None
+
+
+def overshoot(time, output, at, stop, low, high):
+    """How far the output averaged over each switching period rises above high from the step to stop, in percent
+    of the step, and never below zero."""
+    averaged_time, averaged = _averaged(time, output, stop)
+    after = averaged[averaged_time >= at]
+    if not len(after):
+        raise BenchError("overshoot: the run ends before the step")
+    return max(0.0, 100 * float(after.max() - high) / (high - low))
+
+
+def plateau(time, output, at, high):
+    """The mean of the output averaged over each switching period, less high, from 300 to 580 ns after the step."""
+    start, stop = at + PLATEAU_WINDOW[0], at + PLATEAU_WINDOW[1]
+    averaged_time, averaged = _averaged(time, output, stop)
+    try:
+        return measure.average(averaged_time, averaged, start, stop) - high
+    except measure.MeasureError as error:
+        raise BenchError(f"plateau: {error}") from None
+
+
+def stability(time, output):
+    """Overshoot and settling of the stability deck's step, as its post step reads them."""
+    band = 0.01 * (STABILITY_HIGH - STABILITY_LOW)
+    averaged_time, averaged = _averaged(time, output, STABILITY_STOP)
+    try:
+        before = averaged[(averaged_time > STABILITY_AT - 100e-9) & (averaged_time <= STABILITY_AT)].mean()
+        final = measure.final_value(averaged_time, averaged, STABILITY_STOP, post.SETTLED_WINDOW, band / 4, band)
+        return (measure.overshoot(averaged_time, averaged, before, final, STABILITY_AT, STABILITY_STOP),
+                measure.settling_time(averaged_time, averaged, final, band, STABILITY_AT, STABILITY_STOP))
+    except measure.MeasureError as error:
+        raise BenchError(f"the model's stability step: {error}") from None
 
 
 # model
 
 def step_envelope(time):
     return np.interp(time, [0, STEP_AT, STEP_AT + STEP_EDGE], [STEP_LOW, STEP_LOW, STEP_HIGH])
+
+
+def stability_envelope(time):
+    return np.interp(time, [0, STABILITY_AT, STABILITY_AT + STEP_EDGE], [STABILITY_LOW, STABILITY_LOW, STABILITY_HIGH])
 
 
 def two_tone(time):
@@ -513,17 +803,24 @@ def run_model(corner, binary, parameters, envelope, bangbang, start, stop, name)
 # stages
 
 def blocks(corner):
-    """Every parameter of the contract from the block decks, one ngspice at a time."""
+    """Every parameter of the contract from the block decks, one ngspice at a time, and the block figures printed
+    beside them."""
     values = {"supply": corner.supply}
     simulate(corner, "model_devices")
     values |= devices(read(corner, "model_devices_op", "operating"), read(corner, "model_devices_ac", "ac"))
     parameters = simulate(corner, "model_ota")
     values |= ota(read(corner, "model_ota_dc", "dc"), read(corner, "model_ota_ac", "ac"),
                   read(corner, "model_ota_tran", "transient", 90e-9), parameters)
+    values |= ota_recovery(read(corner, "model_ota_recovery", "transient", parameters["recovery_stop"]), parameters,
+                           values)
     parameters = simulate(corner, "model_ramp")
-    values |= ramp(read(corner, "model_ramp", "transient", 223e-9), parameters)
-    simulate(corner, "model_comparator")
-    values |= comparator(read(corner, "model_comparator", "transient", 62e-9))
+    values |= ramp(read(corner, "model_ramp", "transient", 225e-9), parameters)
+    parameters = simulate(corner, "model_comparator")
+    static_parameters = simulate(corner, "model_comparator_static")
+    found, printed = comparator(read(corner, "model_comparator", "transient", 160e-9),
+                                read(corner, "model_comparator_static", "transient", static_parameters["sweep_stop"]),
+                                parameters, static_parameters)
+    values |= found
     parameters = simulate(corner, "model_driver")
     values |= driver(read(corner, "model_driver", "transient", 80e-9), parameters, corner.supply)
     parameters = simulate(corner, "model_bangbang_trip")
@@ -531,17 +828,29 @@ def blocks(corner):
     simulate(corner, "model_bangbang_current")
     found, delays = bangbang(trip, read(corner, "model_bangbang_current", "transient", 600e-9))
     values |= found
-    return values, delays
+    return values, printed | delays
 
 
 def transistor_step(corner):
+    """Rise, overshoot and averaged plateau error of the assisted step on transistors."""
     parameters = simulate(corner, "model_step")
-    at, stop, high = parameters["step_at"], parameters["measure_stop"], parameters["envelope_high"]
+    at, stop, low, high = (parameters[name] for name in ("step_at", "measure_stop", "envelope_low", "envelope_high"))
+    if not np.allclose((at, stop, low, high), (STEP_AT, STEP_STOP, STEP_LOW, STEP_HIGH), rtol=1e-9, atol=0):
+        raise BenchError("bench/model_step.sp's step_at, measure_stop, envelope_low and envelope_high differ from the "
+                         "model's step")
     plot = read(corner, "model_step", "transient", stop)
     bang = vector(plot, "i(l.xboard.xbb.lwire)").real
     if measure.count_turn_ons(plot.time, bang, 0.02, at, stop) < 1:
         raise BenchError("the bang-bang array never turned on during the transistor step")
-    return rise(plot.time, vector(plot, "v(out)").real, at, stop, high)
+    output = vector(plot, "v(out)").real
+    return {"rise": rise(plot.time, output, at, stop, high), "overshoot": overshoot(plot.time, output, at, stop, low, high),
+            "plateau": plateau(plot.time, output, at, high)}
+
+
+def step_figures(run):
+    return {"rise": rise(run["time"], run["output"], STEP_AT, STEP_STOP, STEP_HIGH),
+            "overshoot": overshoot(run["time"], run["output"], STEP_AT, STEP_STOP, STEP_LOW, STEP_HIGH),
+            "plateau": plateau(run["time"], run["output"], STEP_AT, STEP_HIGH)}
 
 
 def figure(name, value):
@@ -561,38 +870,51 @@ def main():
 
     try:
         corner = Corner(os.environ)
-        values, delays = blocks(corner)
+        values, printed = blocks(corner)
         charge(stage)
         stage = "transistor step"
-        for name, printed, scale in PARAMETERS:
-            figure(printed, values[name] * scale)
-        figure("bangbang_delay_on_ns", 1e9 * delays["bangbang_delay_on"])
-        figure("bangbang_delay_off_ns", 1e9 * delays["bangbang_delay_off"])
+        for name, shown, scale in PARAMETERS:
+            figure(shown, values[name] * scale)
+        for name, shown, scale in BLOCK_FIGURES:
+            figure(shown, printed[name] * scale)
         parameters = corner.folder / "model.params"
         parameters.write_text(parameter_text(values, corner.name, corner.temperature))
 
         transistors = transistor_step(corner)
         charge(stage)
-        figure("transistor_rise_ns", 1e9 * transistors)
+        figure("transistor_rise_ns", 1e9 * transistors["rise"])
+        figure("transistor_overshoot_pct", transistors["overshoot"])
+        figure("transistor_plateau_mv", 1e3 * transistors["plateau"])
 
         stage = "model"
         binary = model_binary()
+        envelope = corner.folder / "stability_envelope.csv"
+        envelope.write_text("time,envelope\n" + "".join(
+            f"{moment:.6g},{stability_envelope(moment):.6g}\n" for moment in (0, STABILITY_AT, STABILITY_AT + STEP_EDGE)))
         step = run_model(corner, binary, parameters, "step", 1, 0, STEP_STOP, "model_step_assisted")
         alone = run_model(corner, binary, parameters, "step", 0, 0, STEP_STOP, "model_step_alone")
         tones = run_model(corner, binary, parameters, "two_tone", 1, TWO_TONE_START, TWO_TONE_STOP,
                           "model_two_tone")
+        settling = run_model(corner, binary, parameters, str(envelope), 0, 0, STABILITY_STOP, "model_stability")
         charge(stage)
         check_envelope(step, step_envelope, "step")
         check_envelope(alone, step_envelope, "step")
         check_envelope(tones, two_tone, "two-tone")
+        check_envelope(settling, stability_envelope, "stability")
         if measure.count_turn_ons(step["time"], step["bangbang_current"], 0.02, STEP_AT, STEP_STOP) < 1:
             raise BenchError("the model's bang-bang source never turned on during the assisted step")
-        assisted = rise(step["time"], step["output"], STEP_AT, STEP_STOP, STEP_HIGH)
-        unassisted = rise(alone["time"], alone["output"], STEP_AT, STEP_STOP, STEP_HIGH)
-        figure("model_rise_ns", 1e9 * assisted)
-        figure("model_rise_unassisted_ns", 1e9 * unassisted)
-        figure("rise_error_pct", 100 * abs(assisted - transistors) / transistors)
+        assisted = step_figures(step)
+        figure("model_rise_ns", 1e9 * assisted["rise"])
+        figure("model_rise_unassisted_ns", 1e9 * rise(alone["time"], alone["output"], STEP_AT, STEP_STOP, STEP_HIGH))
+        figure("model_overshoot_pct", assisted["overshoot"])
+        figure("model_plateau_mv", 1e3 * assisted["plateau"])
+        figure("rise_error_pct", 100 * abs(assisted["rise"] - transistors["rise"]) / transistors["rise"])
+        figure("overshoot_difference_pct", abs(assisted["overshoot"] - transistors["overshoot"]))
+        figure("plateau_difference_mv", 1e3 * abs(assisted["plateau"] - transistors["plateau"]))
         figure("two_tone_rms_mv", 1e3 * two_tone_rms(tones))
+        settled_overshoot, settle = stability(settling["time"], settling["output"])
+        figure("model_stability_overshoot_pct", settled_overshoot)
+        figure("model_settle_ns", 1e9 * settle)
     except BenchError as error:
         charge(f"{stage}, failed")
         report_cpu(spent)
