@@ -216,6 +216,17 @@ def test_comparator_parameters_from_both_decks():
     # The ramp's crossing of the threshold is 0.9 ns of lag, 1.5 ns of trigger and half the hysteresis at the ramp's
     # 41 mV/ns before PWM falls.
     assert printed["comparator_delay"] == pytest.approx(0.9e-9 + 1.5e-9 + 0.0065 / 0.0406e9, abs=0.05e-9)
+    # After the reset, PWM rises a mean 1.40 ns after the ramp falls through the threshold, read from the stimulus
+    # and the edges alone.
+    time = dynamic.time
+    threshold = 0.55 * (dynamic["v(ff)"].real - 0.5707) + dynamic["v(vc)"].real + 0.018
+    rises = [moment for moment, direction in model_bench.crossings(time, dynamic["v(pwm)"].real, 1.65)
+             if direction == "rise" and moment > 20e-9]
+    falls = [moment for moment, direction in model_bench.crossings(time, dynamic["v(ramp)"].real - threshold, 0)
+             if direction == "fall" and moment > 19e-9]
+    assert printed["comparator_delay_reset"] == pytest.approx(np.mean(np.array(rises[:7]) - np.array(falls[:7])),
+                                                            abs=0.02e-9)
+    assert printed["comparator_delay_reset"] == pytest.approx(1.40e-9, abs=0.05e-9)
 
 
 def test_comparator_rise_and_fall_delays_not_swapped():
