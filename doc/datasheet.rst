@@ -54,7 +54,8 @@ Ports
      - 20 uA reference, sunk by the bias block
    * - EN
      - digital in, VDDA levels
-     - enable; low holds both switches off, both integrators empty and the array off
+     - enable; hold low until VDDA and VDDP are within 3.0 to 3.6 V. Low holds both switches off, both integrators
+       empty and the array off.
    * - BB_EN
      - digital in, VDDA levels
      - bang-bang enable; high in normal operation
@@ -164,7 +165,8 @@ bang-bang block's merged extraction with the schematics of the other blocks. The
 benches simulate schematics alone, and the model rows come from the switching model with its parameters taken from
 block decks at the same corner. Rows stated at one corner are judged there only. Where a row has samples, the cell
 gives the range of all its readings (the trip gives three a sample, one at each envelope level). The two range rows
-give the 0.6 V end and then the 2.2 V end.
+give the 0.6 V end and then the 2.2 V end. The step and stability decks drive the envelope with 20 ns edges. A
+sharper edge lengthens the stability step's settling, most at fast_cold, and the rise without the array.
 
 .. list-table::
    :header-rows: 1
@@ -408,7 +410,7 @@ The step, the sine, the trip samples, the two-tone run and the loop gain come fr
 
 The 0.6 to 2.2 V step at tt, first with the bang-bang source (rise 33.5 ns) and then, after the fall, without it
 (rise 55.6 ns). The array fires once, carries the output past the envelope, and hands over to the buck within its
-300 ns hold-off.
+300 ns hold-off. The envelope steps with 20 ns edges, and a sharper edge lengthens the rise without the array.
 
 .. image:: step_tt.png
 

@@ -266,6 +266,21 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
      - Attempt two kept at 4.17 and 4.21 V; analysis puts 4.0 V at 45 to 50 mA of inductor current with these
        clamps (design notes, Switch stress). Open.
 
+Faults found between reviews
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 55 40
+
+   * - id
+     - fault
+     - fix
+   * - F1
+     - No document said when EN may rise, and EN tied to a rising supply took the output to 2.79 V at tt. Step
+       figures hold for 20 ns envelope edges only.
+     - EN row and a sentence beside the results.
+
 Model against transistors
 -------------------------
 

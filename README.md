@@ -37,7 +37,8 @@ stays near 4.6 at every corner. The plan, its review and the averaged model are 
 | ENV | analog in | envelope, 0.6 to 2.2 V |
 | CLK | digital in, VDDA levels | 50 MHz clock |
 | IREF | current in | 20 uA reference, sunk by the bias block |
-| EN, BB_EN | digital in, VDDA levels | enable, bang-bang enable |
+| EN | digital in, VDDA levels | enable; hold low until VDDA and VDDP are within 3.0 to 3.6 V. Low holds both switches off, both integrators empty and the array off. |
+| BB_EN | digital in, VDDA levels | bang-bang enable; high in normal operation |
 | LX | out | switch node to the inductor |
 | FB | analog in | output sense at the capacitor |
 | BB | out | bang-bang current into the output capacitor |
@@ -54,7 +55,7 @@ bangbang bench simulate the bang-bang block's merged extraction with the schemat
 OTA, ramp and mismatch benches simulate schematics alone; model_agreement and two_tone come from the switching model,
 whose parameters the model bench takes from block decks at the same corner. Rows stated at one corner are judged
 there only. Where a row has samples, the cell gives the range of all its readings. The two range rows give the 0.6 V
-end and then the 2.2 V end. signoff/pending lists what is open, with its reason.
+end and then the 2.2 V end. The step and stability decks drive the envelope with 20 ns edges. A sharper edge lengthens the stability step's settling, most at fast_cold, and the rise without the array. signoff/pending lists what is open, with its reason.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist, verdict |
 |---|---|---|---|---|---|---|
