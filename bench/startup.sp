@@ -2,9 +2,9 @@
 .include ../circuit/modulator.sp
 .include board.sp
 
-* The slowest start, 1.55 us at slow_hot, leaves 0.25 us in the band before the end. A start slower than about
-* 1.75 us reads as a failure here, which is tighter than the 2 us row.
-.param envelope=1.65 enable_at=50n measure_stop=1.8u
+* BB_EN is high, as in normal operation, so the array and the loop start together. The run reads a start of up to
+* 3 us from EN, well past the 2 us row.
+.param envelope=1.65 enable_at=50n measure_stop=3.1u
 
 Vsupply SUPPLY 0 {vdd}
 Vcontrol SUPPLY SUPPLY_CONTROL 0
@@ -12,7 +12,7 @@ Vpower SUPPLY SUPPLY_POWER 0
 Venv ENV_SOURCE 0 {envelope}
 Vclk CLK_SOURCE 0 pulse(0 {vdd} 2n 0.5n 0.5n 9.5n 20n)
 Ven EN_SOURCE 0 pwl(0 0 {enable_at} 0 {enable_at+0.5n} {vdd})
-Vbb_en BB_EN_SOURCE 0 0
+Vbb_en BB_EN_SOURCE 0 {vdd}
 
 Xchip VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB modulator
 Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
@@ -23,9 +23,9 @@ Xboard VDDA VSSA VDDP VSSP ENV CLK IREF EN BB_EN LX FB BB
 
 .tran 0.05n {measure_stop} 0 0.15n
 .control
-save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.lbuck)
+save v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.lbuck) i(l.xboard.xbb.lwire)
 run
 rusage time
-write startup.raw v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.lbuck)
+write startup.raw v(out) v(env) v(lx) v(vddp) v(vssp) v(xchip.gp) v(xchip.gn) i(l.xboard.lbuck) i(l.xboard.xbb.lwire)
 .endc
 .end

@@ -181,6 +181,7 @@ def startup(run):
         "settle_ns": 1e9 * measure.settling_time(time, averaged, target, 0.02 * target, at, stop),
         "peak_inductor_ma": 1e3 * measure.peak(run.time, run["i(l.xboard.lbuck)"], at, stop),
         "peak_output_v": measure.peak(run.time, run["v(out)"], at, stop),
+        "bang_turn_ons": measure.count_turn_ons(run.time, run["i(l.xboard.xbb.lwire)"], 0.02, at, stop),
     }
     return figures | switch_stress(run, at, stop)
 
