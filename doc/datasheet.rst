@@ -54,8 +54,8 @@ Ports
      - 20 uA reference, sunk by the bias block
    * - EN
      - digital in, VDDA levels
-     - enable; hold low until VDDA and VDDP are within 3.0 to 3.6 V. Low holds both switches off, both integrators
-       empty and the array off.
+     - enable; hold low until VDDA and VDDP are within 3.0 to 3.6 V. Low holds both switches and the array off and
+       presets the integrator near its settled state.
    * - BB_EN
      - digital in, VDDA levels
      - bang-bang enable; high in normal operation

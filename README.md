@@ -37,7 +37,7 @@ stays near 4.6 at every corner. The plan, its review and the averaged model are 
 | ENV | analog in | envelope, 0.6 to 2.2 V |
 | CLK | digital in, VDDA levels | 50 MHz clock |
 | IREF | current in | 20 uA reference, sunk by the bias block |
-| EN | digital in, VDDA levels | enable; hold low until VDDA and VDDP are within 3.0 to 3.6 V. Low holds both switches off, both integrators empty and the array off. |
+| EN | digital in, VDDA levels | enable; hold low until VDDA and VDDP are within 3.0 to 3.6 V. Low holds both switches and the array off and presets the integrator near its settled state. |
 | BB_EN | digital in, VDDA levels | bang-bang enable; high in normal operation |
 | LX | out | switch node to the inductor |
 | FB | analog in | output sense at the capacitor |
