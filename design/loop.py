@@ -27,6 +27,9 @@ PACKAGE = 0.1
 
 PERIOD = 20e-9
 ENVELOPE_EDGE = 20e-9
+# EN low holds C1F at this fraction of the envelope, from a divider of this size (circuit/compensation.sp)
+PRESET_FRACTION = 0.75
+PRESET_RESISTANCE = 20e3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -246,8 +249,12 @@ class Loop:
         return min(max(high, 0.0), 1.0) * self.corner.vdd
 
     def enabled(self, envelope):
-        """States just after EN rises: integrators emptied, the envelope side held at ground, the output at zero."""
-        controller = np.array([0.0, 0.0, 0.0, 0.0, 0.0, envelope, 0.0])
+        """States just after EN rises: the envelope side settled, INN and VC at half the envelope, C1F at the preset
+        divider's tap less its drop towards INN through R2, the output at zero."""
+        half, tap = envelope / 2, PRESET_FRACTION * envelope
+        source = self.corner.res * PRESET_RESISTANCE * PRESET_FRACTION * (1 - PRESET_FRACTION)
+        c1 = tap - (tap - half) * source / (source + self.r2)
+        controller = np.array([c1 - half, 0.0, -half, half, half, envelope - half, half])
         return controller, np.zeros(2)
 
     def run(self, envelope, duration, bang=False, start=None, states=None):

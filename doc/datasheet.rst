@@ -157,7 +157,7 @@ Tuprise carries the bang-bang assisted buck of An Efficient Supply Modulator for
 Results
 -------
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit f4cada9: `signoff run
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 89144f0: `signoff run
 signoff/tuprise.toml` at the four corners, which ended SIGNOFF OPEN, and `signoff run signoff/bangbang.toml`, which
 ended SIGNOFF PASS. The table was printed by `python3 -m tuprise.table signoff/tuprise.toml build/signoff/tuprise`
 from that run's values and verdicts. Every whole-loop deck, the trip deck and the bangbang bench simulate the
@@ -166,7 +166,8 @@ benches simulate schematics alone, and the model rows come from the switching mo
 block decks at the same corner. Rows stated at one corner are judged there only. Where a row has samples, the cell
 gives the range of all its readings (the trip gives three a sample, one at each envelope level). The two range rows
 give the 0.6 V end and then the 2.2 V end. The step and stability decks drive the envelope with 20 ns edges. A
-sharper edge lengthens the stability step's settling, most at fast_cold, and the rise without the array.
+sharper edge lengthens the stability step's settling, most at fast_cold, and the rise without the array. The startup
+deck holds BB_EN high, as in normal operation, and the array fires once at each corner as the output starts.
 
 .. list-table::
    :header-rows: 1
@@ -180,17 +181,17 @@ sharper edge lengthens the stability step's settling, most at fast_cold, and the
      - netlist, verdict
    * - regulation_typical
      - at most 25 mV, tt
-     - 0.507
+     - 0.587
      -
      -
      -
      - schematic, bang-bang block extracted, met
    * - regulation
      - at most 25 mV
-     - 0.507
-     - 6.07
-     - 7.21
-     - 1.6
+     - 0.587
+     - 5.95
+     - 7.09
+     - 1.38
      - schematic, bang-bang block extracted, met
    * - efficiency
      - at least 65 %
@@ -201,38 +202,38 @@ sharper edge lengthens the stability step's settling, most at fast_cold, and the
      - schematic, bang-bang block extracted, met
    * - ripple
      - at most 40 mV
-     - 23.5
-     - 22.9
-     - 25.4
-     - 25.1
+     - 22.8
+     - 22.7
+     - 25.5
+     - 24.1
      - schematic, bang-bang block extracted, met
    * - rise
      - at most 150 ns
-     - 33.5
+     - 33.4
      - 36.9
      - 37.2
      - 31.2
      - schematic, bang-bang block extracted, met
    * - overshoot
      - at most 15 %
-     - 1.93
-     - 1.6
-     - 1.78
-     - 7.27
+     - 1.69
+     - 1.61
+     - 1.67
+     - 8.07
      - schematic, bang-bang block extracted, met
    * - settling
      - at most 1000 ns
-     - 673.0
-     - 767.8
-     - 847.9
-     - 142.4
+     - 645.4
+     - 782.2
+     - 705.2
+     - 145.6
      - schematic, bang-bang block extracted, met
    * - tracking
      - at most 100 mV
-     - 74.6
-     - 90.2
-     - 82.7
-     - 66.6
+     - 75.0
+     - 90.0
+     - 83.5
+     - 67.4
      - schematic, bang-bang block extracted, met
    * - trip
      - 40 to 120 mV, 30 samples a corner
@@ -250,24 +251,24 @@ sharper edge lengthens the stability step's settling, most at fast_cold, and the
      - schematic, bang-bang block extracted, met
    * - startup
      - at most 2000 ns
-     - 1187
-     - 1566
-     - 1539
-     - 865.5
+     - 943.0
+     - 856.1
+     - 885.1
+     - 847.2
      - schematic, bang-bang block extracted, met
    * - model_agreement
      - at most 15 %
-     - 1.63
-     - 1.37
-     - 1.96
-     - 2.63
+     - 0.198
+     - 0.383
+     - 0.127
+     - 0.0991
      - model, and schematic with the bang-bang block extracted, met
    * - two_tone
      - at most 50 mV, stretch
-     - 54.5
-     - 61.7
-     - 60.9
-     - 64.6
+     - 66.5
+     - 63.3
+     - 59.8
+     - 58.6
      - model, and schematic with the bang-bang block extracted, stretch, missed
    * - efficiency_typical
      - at least 80 %, tt, stretch
@@ -292,7 +293,7 @@ sharper edge lengthens the stability step's settling, most at fast_cold, and the
      - schematic, bang-bang block extracted, met
    * - bang_bang_assist
      - at least 1.3
-     - 1.66
+     - 1.68
      - 2.66
      - 2.55
      - 1.59
@@ -306,24 +307,24 @@ sharper edge lengthens the stability step's settling, most at fast_cold, and the
      - schematic, bang-bang block extracted, missed, open
    * - regulation_range
      - at most 25 mV
-     - 49.9, 45.6
-     - 29.7, 60.9
-     - 14.5, 35.7
-     - 20.6, 38.4
+     - 37.8, 45.5
+     - 29.7, 61.1
+     - 14.7, 36.0
+     - 21.4, 38.1
      - schematic, bang-bang block extracted, missed, open
    * - ripple_range
      - at most 40 mV
-     - 103.0, 27.1
-     - 29.5, 30.2
-     - 22.8, 15.3
-     - 88.2, 34.0
+     - 256.1, 27.9
+     - 29.5, 29.8
+     - 22.5, 15.8
+     - 87.3, 37.2
      - schematic, bang-bang block extracted, missed, open
    * - settling_fast
      - at most 600 ns
-     - 673.0
-     - 767.8
-     - 847.9
-     - 142.4
+     - 645.4
+     - 782.2
+     - 705.2
+     - 145.6
      - schematic, bang-bang block extracted, missed, open
    * - ota_phase_margin
      - at least 60 degrees
@@ -374,47 +375,68 @@ sharper edge lengthens the stability step's settling, most at fast_cold, and the
      - 0.218 to 0.23
      - 0.216 to 0.229
      - schematic, met
+   * - model_overshoot
+     - at most 3 percentage points
+     - 1.01
+     - 1.05
+     - 0.994
+     - 3.41
+     - model, and schematic with the bang-bang block extracted, missed, open
+   * - model_plateau
+     - at most 10 mV
+     - 9.75
+     - 46.5
+     - 152.8
+     - 20.7
+     - model, and schematic with the bang-bang block extracted, missed, open
+   * - trip_rearm
+     - 40 to 120 mV
+     - 196.9
+     - 187.4
+     - 179.9
+     - 200.6
+     - schematic, bang-bang block extracted, missed, open
 
 The bang-bang block alone has no DRC error, matches in LVS with 128 devices and 11 ports, carries 4911 fF and 15
 resistors of extracted wiring, covers 295.2 by 427.0 um (0.126 mm2) and gives 89.3 to 100.1 mA of array current over
 the four corners. Each of the four planted faults is caught. With the OTA's Miller zero resistor shorted,
 ota_phase_margin reads 33.7 to 38.0 degrees. With a dead-time NOR input tied, dead_time_rising reads -0.038 to 0.057
 ns. A broken common-centroid connection fails LVS. The array unit's current source at half width fails
-array_current. In that run the bangbang bench ended before the weak array reached its trip point, and with the bench
-at 600 ns the same sign-off on a clean clone of 0fbd8e3 reads 47.8 to 51.7 mA under the fault, with every figure of
-the table unchanged. At tt it lengthens
-the step's rise from 33.5 to 41.8 ns on transistors and from 34.0 to 42.1 ns in the model (`make half-unit-model`,
-run after f4cada9 with the same circuits).
+array_current, 47.8 to 51.7 mA. An earlier run of `make half-unit-model`, on the circuits of f4cada9 with the earlier
+model, gave the step's rise at tt as 41.8 ns on transistors and 42.1 ns in the model under the fault, against 33.5
+and 34.0 ns without it.
 
 Open rows
 ---------
 
-Every binding row of the specification is met at every corner. Six of the project's own rows, which the design
-review added, are missed and stay open in signoff/pending, each with three recorded attempts in the design notes.
-They are the settled error and ripple at the ends of the range after large steps
+Every binding row of the specification is met at every corner. Nine of the project's own rows, which the design
+review added, are missed and stay open in signoff/pending with their best figures. Six of them have three recorded
+attempts each in the design notes. They are the settled error and ripple at the ends of the range after large steps
 (the integrator's wind-up, and skipped pulses at 0.6 V after the fall at tt and fast_cold), a second and third
 turn-on of the array after the step at slow_hot, settling of the stability step within 600 ns at tt and the slow
 corners, and the switch stress at fast_cold (4.17 and 4.21 V against 4.0 V, set by the Schottky clamps' drop at
-the step's inductor current and the rail bounce). The two stretch rows are missed too. Efficiency reaches 78.8 % at
-tt against 80 %, after the drivers went to 0.4 times their width. The two-tone envelope gives 54.5 to 64.6 mV RMS
-against 50 mV in the model, because the buck alone pulls the output down on the envelope's falling slopes. The
-sign-off run of f4cada9 took 160.0 CPU-minutes, both configurations, faults and the model bench included, and that
-of 0fbd8e3 took 190.0 on a slower day, against a budget of 180 (aim 150), so the budget stays open.
+the step's inductor current and the rail bounce). The other three are the trip point's re-arm after a turn-off,
+which the hold-off lifts to 180 to 201 mV, and the switching model's overshoot and plateau against the transistors.
+The two stretch rows are missed too. Efficiency reaches 78.8 % at tt against 80 %, after the drivers went to 0.4
+times their width. The two-tone envelope gives 58.6 to 66.5 mV RMS against 50 mV in the model, because the buck
+alone pulls the output down on the envelope's falling slopes. The sign-off run of 89144f0 took 129.2 CPU-minutes,
+both configurations, faults and the model bench included, against a budget of 180 (aim 150). Earlier runs of the
+same decks, with a shorter startup deck, took 160.0 and 190.0 on slower days, so the budget stays open.
 
 Curves
 ------
 
-The step, the sine, the trip samples, the two-tone run and the loop gain come from the sign-off run of f4cada9
-(`make figures`), the efficiency sweep from `make efficiency-sweep` at the same commit, and the layout from
-`make picture`. Each plot's title says whether it is the model, the schematic or the extraction.
+The step, the sine, the trip samples, the two-tone run and the loop gain come from the sign-off run of 89144f0
+(`make figures`), the efficiency sweep from `make efficiency-sweep` at f4cada9, whose steady deck and circuits with
+EN high are those of 89144f0, and the layout from `make picture`. Each plot's title says whether it is the model, the schematic or the extraction.
 
-The 0.6 to 2.2 V step at tt, first with the bang-bang source (rise 33.5 ns) and then, after the fall, without it
-(rise 55.6 ns). The array fires once, carries the output past the envelope, and hands over to the buck within its
+The 0.6 to 2.2 V step at tt, first with the bang-bang source (rise 33.4 ns) and then, after the fall, without it
+(rise 56.0 ns). The array fires once, carries the output past the envelope, and hands over to the buck within its
 300 ns hold-off. The envelope steps with 20 ns edges, and a sharper edge lengthens the rise without the array.
 
 .. image:: step_tt.png
 
-The 1 MHz sine from 0.8 to 2.2 V at tt with BB_EN high, and its error (peak 74.6 mV after one settling period).
+The 1 MHz sine from 0.8 to 2.2 V at tt with BB_EN high, and its error (peak 75.0 mV after one settling period).
 
 .. image:: sine_tt.png
 

@@ -161,7 +161,10 @@ rise (31.3 against 31.2 ns) and stress (4.17 and 4.22 V), but its 0.6 V plateau 
 ripple against 20.6 and 88, and the stability deck at slow_cold settled in 701 against 848 ns (single runs of the
 sign-off decks of 0fbd8e3 with one more .option line, outside CI). The skipped pulses at 0.6 V and the slow tail
 after the step therefore depend on the solver's tolerance as well as on the circuit, so their figures carry an
-uncertainty of that size, and a tolerance chosen for CPU must not be credited with closing them. Open as cpu_budget.
+uncertainty of that size, and a tolerance chosen for CPU must not be credited with closing them. The startup deck
+now runs 3.1 us with BB_EN high, so that it can read a start of up to 3 us, and the sign-off run of 89144f0 took
+129.2 CPU-minutes with its whole-loop decks at 119 to 152 CPU seconds a simulated microsecond, 90.7 of them in those
+decks. At the rates of the run of 0fbd8e3 the same decks would take about 200. Open as cpu_budget.
 
 **Dummy units as one instance would not parse.** An m=20 on the unit's instance made ngspice stop with a parameter
 mismatch, since the kit's devices inside are subcircuits themselves. Fix: the unit takes a units parameter that
@@ -285,6 +288,26 @@ the ramp's amplitude loop wherever the operating point left them, so the first 3
 that decayed with the slow pole. Fix: bench/settled.sp starts the integrators at half the envelope, the ramp at its
 peak and VC and the ramp's control voltage from a table by supply. slow_hot and slow_cold share 3.0 V but not VC, so
 the steady deck still starts up to 50 mV off at slow_cold and measures from 0.4 us.
+
+**Start-up against the array with BB_EN high.** The startup deck held BB_EN low. With BB_EN high, as in normal
+operation, a 3.3 us run at slow_hot read no start at all, the averaged output still 1.690 V at 3.22 us. EN low
+emptied both integrators, so INP began at 0 V and rose toward half the envelope over about 1.5 us, and the loop aimed
+far below the envelope that the bang-bang comparator aims at. The array lifted the output above the loop's rising
+target, VC sat at 0.03 to 0.4 V, the buck sank 50 to 95 mA of the array's 100 mA for 1.2 us, and the two then fell
+into a relaxation of about 80 ns that left the output 140 mV high. Leaving the envelope side to follow ENV while EN is
+low took the start to 1676 ns with one turn-on, but VC then began at half the envelope and the output peaked at 2.14
+V. Fix: EN low also holds C1F at 0.75 of the envelope with INN shorted to VC, which starts VC near 0.4 V at 1.65 V. A
+hold at ENV itself started VC near 0 V and read 2763 ns with 15 turn-ons, and a hold at 0.82 read 388 to 645 ns at
+three corners but 1238 to 1667 ns at slow_hot with 5 to 8 turn-ons, because a VC just under its settled value lets the
+output's slope under the array cut the duty to zero (startup deck, schematic with the bang-bang block extracted,
+scratch runs outside CI). At 0.75 the sign-off run of 89144f0 reads 943, 856, 885 and 847 ns at tt, slow_hot,
+slow_cold and fast_cold with one turn-on each and the output peaking at 1.73 to 1.91 V, and scratch runs read 945 to
+999 ns at slow_hot with EN at 20, 57 and 63 ns. The averaged model, which starts without the array, gives 592 to 793
+ns. A start at a 0.6 V envelope still takes 2245 ns at slow_hot, where the loop skips pulses as it does after a fall
+(Pulses skipped at 0.6 V above), against 2920 ns before. With EN high the preset changes only a few fF at INP, C1E
+and C1F, yet it took the step deck's 0.6 V ripple at tt from 103.0 to 256.1 mV and its error from 49.9 to 37.8 mV
+(sign-off run of 89144f0 against a signoff sim of the step deck at the commit before), so the skipping after the
+fall is chaotic and its open figures move with any change of the netlist.
 
 **Settling over 600 ns at three corners, open.** In the sign-off run of 5222d93 the stability step's averaged output
 reaches the 1.9 V band within about 300 ns and then rises through it to 7.9 mV over at tt, 8.3 mV at slow_hot and 7.5 mV at

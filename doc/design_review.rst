@@ -25,8 +25,8 @@ each with the bench and corner that made it. The sign-off run named here is the 
      - Envelope feedforward into the PWM comparator. The divider of 0.416 sets the fraction near 1.04 at tt (model), 4 %
        over the PWM gain for the switches' IR drop, and a 75 ns lead across it answers the output filter's lag.
      - sine bench, every corner; model first.
-     - Sine error 74.6 mV at tt, 90.2 slow_hot, 82.7 slow_cold, 66.6 fast_cold with BB_EN high (extracted, sign-off
-       run of f4cada9, bench sine); averaged model 48.7, 59.9, 49.1, 49.2.
+     - Sine error 75.0 mV at tt, 90.0 slow_hot, 83.5 slow_cold, 67.4 fast_cold with BB_EN high (extracted, sign-off
+       run of 89144f0, bench sine); averaged model 48.7, 59.9, 49.1, 49.2.
    * - R2
      - Feedforward through the OTA makes the OTA work at a noise gain of 10 to 45 and loses the type-III lead.
      - high
@@ -39,8 +39,8 @@ each with the bench and corner that made it. The sign-off run named here is the 
      - high
      - Output derivative path, a cmim and rppd high-pass of 3.1 ns into the feedforward pair.
      - stability bench, every corner.
-     - Overshoot 1.9 % at tt, 1.6 slow_hot, 1.8 slow_cold, 7.3 fast_cold; settling 673, 768, 848 and 142 ns
-       (extracted, sign-off run of f4cada9, bench stability).
+     - Overshoot 1.7 % at tt, 1.6 slow_hot, 1.7 slow_cold, 8.1 fast_cold; settling 645, 782, 705 and 146 ns
+       (extracted, sign-off run of 89144f0, bench stability).
    * - R4
      - A 6 ns slow-corner loop delay with 45 degrees of margin overshoots 15 to 21 %.
      - high
@@ -103,11 +103,12 @@ each with the bench and corner that made it. The sign-off run named here is the 
    * - R11
      - Wind-up at EN and at the hand-over from the bang-bang source.
      - medium
-     - VC clamped at about 1 V, integrators emptied while EN is low, comparator hysteresis of about 20 mV.
+     - VC clamped at about 1 V, the integrator preset near its settled state while EN is low, comparator hysteresis
+       of about 20 mV.
      - startup bench (peak inductor current and output), step bench (bang-bang turn-ons).
-     - Start-up peak inductor current 80.4 to 104.8 mA and peak output 1.635 to 1.655 V (extracted, sign-off run of
-       f4cada9, bench startup). Turn-ons after the assisting one 0 at tt, slow_cold and fast_cold and 2 at slow_hot
-       (R15).
+     - Start-up with BB_EN high in 847 to 943 ns with one turn-on of the array, peak inductor current 74.1 to 116.9 mA
+       and peak output 1.734 to 1.905 V (extracted, sign-off run of 89144f0, bench startup). Turn-ons after the
+       assisting one 0 at tt, slow_cold and fast_cold and 2 at slow_hot (R15).
    * - R12
      - The rise row passes with the bang-bang source dead: feedforward alone moves the output 0.6 to 2.2 V in about
        90 ns.
@@ -116,8 +117,8 @@ each with the bench and corner that made it. The sign-off run named here is the 
        asks the bang-bang source to shorten the rise by 1.3 times at every corner. A second project row asks the
        array for at least 80 mA.
      - step bench, every corner; bangbang bench, every corner.
-     - Rise 33.5 ns at tt with the source and 55.6 ns without, a ratio of 1.66; 2.66, 2.55 and 1.59 at slow_hot,
-       slow_cold and fast_cold. Array current 89.3 mA or more (extracted, sign-off run of f4cada9, benches step and
+     - Rise 33.4 ns at tt with the source and 56.0 ns without, a ratio of 1.68; 2.66, 2.55 and 1.59 at slow_hot,
+       slow_cold and fast_cold. Array current 89.3 mA or more (extracted, sign-off run of 89144f0, benches step and
        bangbang).
    * - R13
      - Locked corners pair 3.0 V with wcs and 3.6 V with bcs, which hides a PWM gain spread of 3.6 to 5.3.
@@ -226,9 +227,11 @@ bang-bang block's merged extraction with every other block's schematic. Unless a
      - Budget of 180 CPU-minutes, aim 150. The trip deck takes one falling ramp at each level, the range ends are
        read on the step deck's plateaus, and the OTA's mismatch bench is an operating point.
      - CI's CPU log.
-     - Whole-loop decks of 0.9, 2.0, 1.75, 2.0 and 1.8 us (steady, stability, step, sine, startup), 8.45 us a
-       corner, took 131 of the 160.0 CPU-minutes. The 120 trip samples took about 24 at 1 ns steps and take about 14
-       at 2 ns (single samples timed outside CI). Open as cpu_budget.
+     - Whole-loop decks of 0.9, 2.0, 1.75, 2.0 and 3.1 us (steady, stability, step, sine, startup), 9.75 us a
+       corner, took 90.7 of the 129.2 CPU-minutes of the sign-off run of 89144f0, at 119 to 152 CPU seconds a
+       simulated microsecond. With the startup deck at 1.8 us the runs of f4cada9 and 0fbd8e3 took 160.0 and 190.0 at
+       198 to 286. The 120 trip samples took about 24 at 1 ns steps and take about 14 at 2 ns (single samples timed
+       outside CI). Open as cpu_budget.
    * - R23
      - The CPU log read only the whole-loop runs.
      - medium
@@ -280,13 +283,18 @@ Faults found between reviews
      - No document said when EN may rise, and EN tied to a rising supply took the output to 2.79 V at tt. Step
        figures hold for 20 ns envelope edges only.
      - EN row and a sentence beside the results.
+   * - F2
+     - With BB_EN high the start from EN read 2.5 to 3.0 us at slow_hot. The emptied envelope-side integrator aimed
+       the loop near 0 V, the array at the envelope.
+     - EN low leaves the envelope side following ENV and presets C1F.
 
 Model against transistors
 -------------------------
 
 The averaged model (design/loop.py, `make averaged-model`) against the transistors (extracted, sign-off run of
 f4cada9). The model has no switching ripple and no dead-time distortion beyond a fixed term, so it reads low on the
-sine, and it counts the array's turn-ons without the hold-off, which it leaves out.
+sine, and it counts the array's turn-ons without the hold-off, which it leaves out. The start-up row's transistors
+come from the sign-off run of 89144f0, whose startup deck holds BB_EN high, and the model starts without the array.
 
 .. list-table::
    :header-rows: 1
@@ -355,14 +363,14 @@ sine, and it counts the array's turn-ons without the hold-off, which it leaves o
      - 49.2
      - 66.6
    * - start-up (ns)
-     - 1260
-     - 1187
-     - 1572
-     - 1566
-     - 1559
-     - 1539
-     - 997
-     - 866
+     - 677
+     - 943
+     - 695
+     - 856
+     - 739
+     - 885
+     - 592
+     - 847
 
 The transistors settle two to four times slower than the model on the stability step at tt and the slow corners.
 Their averaged output creeps over the last millivolts with the slow pole near 300 ns that the model does not show

@@ -46,40 +46,42 @@ stays near 4.6 at every corner. The plan, its review and the averaged model are 
 ## Results
 
 The datasheet, doc/datasheet.rst, gives the operating conditions, the changes from the earlier design, the curves
-and the same table. Every figure below comes from one run of `.ci/run` on a clean clone of commit f4cada9. Later
-commits change documents, the pending list, plots and the bangbang bench's length, and a run of 0fbd8e3 gave the same figures: `signoff run signoff/tuprise.toml` at the four locked corners (tt
-3.3 V 27 C, slow_hot 3.0 V 85 C, slow_cold 3.0 V -20 C, fast_cold 3.6 V -20 C), which ended SIGNOFF OPEN, and
-`signoff run signoff/bangbang.toml`, which ended SIGNOFF PASS. The table was printed by `python3 -m tuprise.table
-signoff/tuprise.toml build/signoff/tuprise --markdown` from that run. Every whole-loop deck, the trip deck and the
-bangbang bench simulate the bang-bang block's merged extraction with the schematics of the other blocks; the driver,
-OTA, ramp and mismatch benches simulate schematics alone; model_agreement and two_tone come from the switching model,
-whose parameters the model bench takes from block decks at the same corner. Rows stated at one corner are judged
-there only. Where a row has samples, the cell gives the range of all its readings. The two range rows give the 0.6 V
-end and then the 2.2 V end. The step and stability decks drive the envelope with 20 ns edges. A sharper edge lengthens the stability step's settling, most at fast_cold, and the rise without the array. signoff/pending lists what is open, with its reason.
+and the same table. Every figure below comes from one run of `.ci/run` on a clean clone of commit 89144f0:
+`signoff run signoff/tuprise.toml` at the four locked corners (tt 3.3 V 27 C, slow_hot 3.0 V 85 C, slow_cold 3.0 V
+-20 C, fast_cold 3.6 V -20 C), which ended SIGNOFF OPEN, and `signoff run signoff/bangbang.toml`, which ended
+SIGNOFF PASS. The table was printed by `python3 -m tuprise.table signoff/tuprise.toml build/signoff/tuprise
+--markdown` from that run. Every whole-loop deck, the trip deck and the bangbang bench simulate the bang-bang block's
+merged extraction with the schematics of the other blocks; the driver, OTA, ramp and mismatch benches simulate
+schematics alone; model_agreement and two_tone come from the switching model, whose parameters the model bench takes
+from block decks at the same corner. Rows stated at one corner are judged there only. Where a row has samples, the
+cell gives the range of all its readings. The two range rows give the 0.6 V end and then the 2.2 V end. The step and
+stability decks drive the envelope with 20 ns edges. A sharper edge lengthens the stability step's settling, most at
+fast_cold, and the rise without the array. The startup deck holds BB_EN high, as in normal operation. signoff/pending
+lists what is open, with its reason.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | netlist, verdict |
 |---|---|---|---|---|---|---|
-| regulation_typical | at most 25 mV, tt | 0.507 |  |  |  | schematic, bang-bang block extracted, met |
-| regulation | at most 25 mV | 0.507 | 6.07 | 7.21 | 1.6 | schematic, bang-bang block extracted, met |
+| regulation_typical | at most 25 mV, tt | 0.587 |  |  |  | schematic, bang-bang block extracted, met |
+| regulation | at most 25 mV | 0.587 | 5.95 | 7.09 | 1.38 | schematic, bang-bang block extracted, met |
 | efficiency | at least 65 % | 78.8 | 78.2 | 80.4 | 78.1 | schematic, bang-bang block extracted, met |
-| ripple | at most 40 mV | 23.5 | 22.9 | 25.4 | 25.1 | schematic, bang-bang block extracted, met |
-| rise | at most 150 ns | 33.5 | 36.9 | 37.2 | 31.2 | schematic, bang-bang block extracted, met |
-| overshoot | at most 15 % | 1.93 | 1.6 | 1.78 | 7.27 | schematic, bang-bang block extracted, met |
-| settling | at most 1000 ns | 673.0 | 767.8 | 847.9 | 142.4 | schematic, bang-bang block extracted, met |
-| tracking | at most 100 mV | 74.6 | 90.2 | 82.7 | 66.6 | schematic, bang-bang block extracted, met |
+| ripple | at most 40 mV | 22.8 | 22.7 | 25.5 | 24.1 | schematic, bang-bang block extracted, met |
+| rise | at most 150 ns | 33.4 | 36.9 | 37.2 | 31.2 | schematic, bang-bang block extracted, met |
+| overshoot | at most 15 % | 1.69 | 1.61 | 1.67 | 8.07 | schematic, bang-bang block extracted, met |
+| settling | at most 1000 ns | 645.4 | 782.2 | 705.2 | 145.6 | schematic, bang-bang block extracted, met |
+| tracking | at most 100 mV | 75.0 | 90.0 | 83.5 | 67.4 | schematic, bang-bang block extracted, met |
 | trip | 40 to 120 mV, 30 samples a corner | 75.0 to 95.1 | 83.5 to 103.4 | 82.1 to 100.9 | 67.1 to 87.4 | schematic, bang-bang block extracted, met |
 | quiescent | at most 1500 uA, tt | 1094 |  |  |  | schematic, bang-bang block extracted, met |
-| startup | at most 2000 ns | 1187 | 1566 | 1539 | 865.5 | schematic, bang-bang block extracted, met |
-| model_agreement | at most 15 % | 1.63 | 1.37 | 1.96 | 2.63 | model, and schematic with the bang-bang block extracted, met |
-| two_tone | at most 50 mV, stretch | 54.5 | 61.7 | 60.9 | 64.6 | model, and schematic with the bang-bang block extracted, stretch, missed |
+| startup | at most 2000 ns | 943.0 | 856.1 | 885.1 | 847.2 | schematic, bang-bang block extracted, met |
+| model_agreement | at most 15 % | 0.198 | 0.383 | 0.127 | 0.0991 | model, and schematic with the bang-bang block extracted, met |
+| two_tone | at most 50 mV, stretch | 66.5 | 63.3 | 59.8 | 58.6 | model, and schematic with the bang-bang block extracted, stretch, missed |
 | efficiency_typical | at least 80 %, tt, stretch | 78.8 |  |  |  | schematic, bang-bang block extracted, stretch, missed |
 | array_current | at least 80 mA | 95.9 | 89.3 | 90.0 | 100.1 | schematic, bang-bang block extracted, met |
 | array_droop | at most 10 % | 1.81 | 6.43 | 3.63 | 1.03 | schematic, bang-bang block extracted, met |
-| bang_bang_assist | at least 1.3 | 1.66 | 2.66 | 2.55 | 1.59 | schematic, bang-bang block extracted, met |
+| bang_bang_assist | at least 1.3 | 1.68 | 2.66 | 2.55 | 1.59 | schematic, bang-bang block extracted, met |
 | hand_over | at most 1 | 0 | 2 | 0 | 0 | schematic, bang-bang block extracted, missed, open |
-| regulation_range | at most 25 mV | 49.9, 45.6 | 29.7, 60.9 | 14.5, 35.7 | 20.6, 38.4 | schematic, bang-bang block extracted, missed, open |
-| ripple_range | at most 40 mV | 103.0, 27.1 | 29.5, 30.2 | 22.8, 15.3 | 88.2, 34.0 | schematic, bang-bang block extracted, missed, open |
-| settling_fast | at most 600 ns | 673.0 | 767.8 | 847.9 | 142.4 | schematic, bang-bang block extracted, missed, open |
+| regulation_range | at most 25 mV | 37.8, 45.5 | 29.7, 61.1 | 14.7, 36.0 | 21.4, 38.1 | schematic, bang-bang block extracted, missed, open |
+| ripple_range | at most 40 mV | 256.1, 27.9 | 29.5, 29.8 | 22.5, 15.8 | 87.3, 37.2 | schematic, bang-bang block extracted, missed, open |
+| settling_fast | at most 600 ns | 645.4 | 782.2 | 705.2 | 145.6 | schematic, bang-bang block extracted, missed, open |
 | ota_phase_margin | at least 60 degrees | 72.2 | 73.0 | 79.9 | 70.2 | schematic, met |
 | dead_time_rising | 0.3 to 1.0 ns | 0.534 | 0.769 | 0.66 | 0.386 | schematic, met |
 | dead_time_falling | 0.3 to 1.0 ns | 0.513 | 0.734 | 0.634 | 0.376 | schematic, met |
@@ -87,27 +89,29 @@ end and then the 2.2 V end. The step and stability decks drive the envelope with
 | switch_stress_nmos | at most 4.0 V, fast_cold |  |  |  | 4.21 | schematic, bang-bang block extracted, missed, open |
 | regulation_mismatch | at most 15 mV, 30 samples a corner | 0.0781 to 10.9 | 0.0303 to 11.2 | 0.0876 to 10.4 | 0.0591 to 10.7 | schematic, met |
 | ramp_amplitude | 0.2 to 0.25, 30 samples a corner | 0.217 to 0.229 | 0.218 to 0.23 | 0.218 to 0.23 | 0.216 to 0.229 | schematic, met |
+| model_overshoot | at most 3 percentage points | 1.01 | 1.05 | 0.994 | 3.41 | model, and schematic with the bang-bang block extracted, missed, open |
+| model_plateau | at most 10 mV | 9.75 | 46.5 | 152.8 | 20.7 | model, and schematic with the bang-bang block extracted, missed, open |
+| trip_rearm | 40 to 120 mV | 196.9 | 187.4 | 179.9 | 200.6 | schematic, bang-bang block extracted, missed, open |
 
 The bang-bang block alone (signoff/bangbang.toml, same run) has no DRC error, matches in LVS (128 devices and 11
 ports), carries 4911 fF of extracted wiring and gives an array current of 89.3 to 100.1 mA over the four corners,
 against 80 mA. The four planted faults are caught. With the OTA's Miller zero resistor shorted, ota_phase_margin reads
 33.7 to 38.0 degrees. With a dead-time NOR input tied, dead_time_rising reads -0.038 to 0.057 ns. A broken
-common-centroid connection fails LVS. The array unit's current source at half width fails array_current; in the
-run of f4cada9 the bangbang bench's 300 ns ended before the weak array reached its trip point, and with the bench at
-600 ns the run of 0fbd8e3 reads 47.8 to 51.7 mA under the fault. `make half-unit-model` gives its step rise at tt as
-41.8 ns on transistors and 42.1 ns in the model, against 33.5 and 34.0 ns without it (same circuits, after f4cada9).
+common-centroid connection fails LVS. The array unit's current source at half width fails array_current, 47.8 to
+51.7 mA. An earlier run of `make half-unit-model`, on the circuits of f4cada9 with the earlier model, gave its step
+rise at tt as 41.8 ns on transistors and 42.1 ns in the model, against 33.5 and 34.0 ns without it.
 
-The same `.ci/run` on a clean clone of 0fbd8e3, which adds documents, the pending list, plots and the bangbang
-bench's longer run, gave every figure of the table unchanged. By GNU time (both configurations, children included,
-faults and the model bench too) the run of f4cada9 took 160.0 CPU-minutes and that of 0fbd8e3 190.0, against the
-plan's 180 (aim 150). Their whole-loop decks ran at 198 to 279 and 204 to 286 CPU seconds a simulated microsecond,
-against 143 to 216 in the run of 64b89fc, which took 142.5 in all, so the machine's speed moves the total by a third
-and the budget stays open as cpu_budget. The trip deck now steps at up to 2 ns (see the design notes).
+By GNU time (both configurations, children included, faults and the model bench too) the run took 129.2
+CPU-minutes, against the plan's 180 (aim 150). Its whole-loop decks ran at 119 to 152 CPU seconds a simulated
+microsecond. Runs of f4cada9 and 0fbd8e3 on the same decks, with the startup deck at 1.8 us instead of 3.1 us, ran at
+198 to 286 and took 160.0 and 190.0, so the machine's speed moves the total by a third and the budget stays open as
+cpu_budget.
 
-Open, and listed in signoff/pending with their best figures and three recorded attempts each: regulation and ripple
-at the ends of the range after large steps, hand-over at slow_hot, settling_fast, and the switch stress at fast_cold.
-The two stretch rows are missed (efficiency 78.8 % at tt, two-tone 54.5 to 64.6 mV RMS in the model). Crossed
-corners, run once outside CI, are in doc/design_notes.rst.
+Open, and listed in signoff/pending with their best figures: regulation and ripple at the ends of the range after
+large steps, hand-over at slow_hot, settling_fast, the switch stress at fast_cold, the trip point's re-arm after a
+turn-off, and the model's overshoot and plateau against the transistors. The two stretch rows are missed (efficiency
+78.8 % at tt, two-tone 58.6 to 66.5 mV RMS in the model). Crossed corners, run once outside CI, are in
+doc/design_notes.rst.
 
 The 0.6 to 2.2 V step at tt, with the bang-bang source and then without it, and the 1 MHz sine at tt (schematic with
 the bang-bang block extracted, same run, drawn by `make figures`), and the bang-bang block's layout (drawn by `make
