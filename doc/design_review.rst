@@ -284,7 +284,7 @@ Faults found between reviews
        figures hold for 20 ns envelope edges only.
      - EN row and a sentence beside the results.
    * - F2
-     - With BB_EN high the start from EN read 2.5 to 3.0 us at slow_hot. The emptied envelope-side integrator aimed
+     - With BB_EN high the start read 2.5 to 3.0 us at slow_hot. The emptied envelope-side integrator aimed
        the loop near 0 V, the array at the envelope.
      - EN low leaves the envelope side following ENV and presets C1F.
 
