@@ -22,7 +22,7 @@ XC1EA C1E VSSA cap_cmim w=50.7u l=50.7u
 XC1EB C1E VSSA cap_cmim w=50.7u l=50.7u
 XC2E INP VSSA cap_cmim w=7.23u l=7.23u
 
-* EN low presets the integrator instead of emptying it. The envelope side keeps following ENV, so that the loop and
+* EN low presets the integrator. The envelope side keeps following ENV, so that the loop and
 * the bang-bang comparator aim at one level from the first period. INN is shorted to VC, so the OTA follows INP, and
 * C1F is held at 0.75 of the envelope. At a 1.65 V envelope VC then starts near 0.4 V, a little above its settled 0.2
 * to 0.35 V, so that the buck does not sink the array's current.

@@ -427,8 +427,8 @@ Curves
 ------
 
 The step, the sine, the trip samples, the two-tone run and the loop gain come from the sign-off run of 89144f0
-(`make figures`), the efficiency sweep from `make efficiency-sweep` at f4cada9, whose steady deck and circuits with
-EN high are those of 89144f0, and the layout from `make picture`. Each plot's title says whether it is the model, the schematic or the extraction.
+(`make figures`), the efficiency sweep from `make efficiency-sweep` at f4cada9, before the start-up preset, and the
+layout from `make picture`. Each plot's title says whether it is the model, the schematic or the extraction.
 
 The 0.6 to 2.2 V step at tt, first with the bang-bang source (rise 33.4 ns) and then, after the fall, without it
 (rise 56.0 ns). The array fires once, carries the output past the envelope, and hands over to the buck within its
